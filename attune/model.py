@@ -1,0 +1,60 @@
+from itertools import product
+
+from attune.topology import TOPOLOGIES
+
+FUNCTIONS = {
+    "srpl_xor2": {"Y": lambda a, b: a ^ b},
+}
+
+
+class ModelError(Exception):
+    pass
+
+
+def legal_vectors(inputs):
+    rails = [name for name in inputs if not name.endswith("_N")]
+    for name in inputs:
+        if name.endswith("_N") and name[:-2] not in rails:
+            raise ModelError(f"input {name} has no true rail")
+    for values in product((0, 1), repeat=len(rails)):
+        vector = dict(zip(rails, values))
+        vector.update({f"{name}_N": 1 - value for name, value in vector.items() if f"{name}_N" in inputs})
+        yield vector
+
+
+def evaluate(networks, vector):
+    outputs = {}
+    for node, branches in networks.items():
+        driven = set()
+        for branch in branches:
+            if not (isinstance(branch, (tuple, list)) and len(branch) == 2):
+                raise ModelError(f"branch {branch!r} of {node} is not a (control, pass) pair")
+            control, source = branch
+            for signal in (control, source):
+                if signal not in vector:
+                    raise ModelError(f"branch {branch!r} of {node} names unknown signal {signal!r}")
+            if vector[control]:
+                driven.add(vector[source])
+        if len(driven) != 1:
+            outputs[node] = None
+        else:
+            outputs[node] = driven.pop()
+    return outputs
+
+
+def mismatches(topology_name, networks=None):
+    topology = TOPOLOGIES[topology_name]()
+    networks = topology.networks if networks is None else networks
+    if not isinstance(networks, dict) or not networks:
+        raise ModelError("network description is empty or not a mapping")
+    functions = FUNCTIONS[topology_name]
+    rails = [name for name in topology.inputs if not name.endswith("_N")]
+    found = []
+    for vector in legal_vectors(topology.inputs):
+        outputs = evaluate(networks, vector)
+        for output, function in functions.items():
+            expected = function(*(vector[name] for name in rails))
+            got = (outputs.get(output), outputs.get(f"{output}_N"))
+            if got != (expected, 1 - expected):
+                found.append((dict(vector), output, expected, got))
+    return found

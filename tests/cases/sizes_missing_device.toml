@@ -1,0 +1,6 @@
+topology = "srpl_xor2"
+writer = "pdkmaster"
+
+[devices]
+pass = {width = 0.50, fingers = 1}
+latch_p = {width = 0.25, fingers = 1}

@@ -1,0 +1,7 @@
+topology = "srpl_xor2"
+writer = "pdkmaster"
+
+[devices]
+pass = {width = 0.145, fingers = 1}
+latch_p = {width = 0.25, fingers = 1}
+latch_n = {width = 0.25, fingers = 1}

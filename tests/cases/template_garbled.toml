@@ -1,0 +1,2 @@
+[row
+height = 3.36
