@@ -1,16 +1,22 @@
-PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+PYTHON ?= $(shell scripts/find-python)
 VENV ?= build/venv
-ATTUNE = $(VENV)/bin/attune
+INSTALLED = $(VENV)/installed
+# run from this tree, so that a patched copy of the project builds its own sources
+ATTUNE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.cli
 
-all: $(ATTUNE)
-	$(ATTUNE) site
-	$(ATTUNE) cdl core
+all: $(INSTALLED)
+	$(ATTUNE) build core
 
-$(ATTUNE): pyproject.toml
+views: all
+	$(ATTUNE) views
+
+$(INSTALLED): pyproject.toml
+	@test -n "$(PYTHON)" || { echo "make: Python 3.12 not found" >&2; exit 1; }
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
 
-test: $(ATTUNE)
-	$(VENV)/bin/python -m pytest -q tests
+test: $(INSTALLED)
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests
 
-.PHONY: all test
+.PHONY: all views test

@@ -1,13 +1,24 @@
 import argparse
+import shutil
 import sys
+import time
 from pathlib import Path
 
 from attune.cdl import write_cdl
+from attune.plan import PlanError
 from attune.tables import TableError, kit_root, load_sizes, load_template
-from attune.topology import size_keys
+from attune.topology import TOPOLOGIES, size_keys
 
 CORE = ["attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1"]
 SETS = {"core": CORE}
+BUILD = Path("build")
+VIEWS = ("cdl", "lef", "verilog")
+TABLE_BEGIN = "<!-- writer table: written by attune views -->"
+TABLE_END = "<!-- end of writer table -->"
+
+
+class BuildError(Exception):
+    pass
 
 
 def _cells(names):
@@ -36,11 +47,84 @@ def site_lef(template):
     )
 
 
+def choose_writer(cell, sizes):
+    from attune import klayout_writer, pdkmaster_writer
+
+    if sizes["writer"] == "klayout":
+        reason = sizes.get("writer_reason", "").strip()
+        if not reason:
+            raise TableError(f"sizes/{cell}.toml: writer_reason is missing for writer klayout")
+        return "klayout", klayout_writer.draw, reason
+    if pdkmaster_writer.available():
+        return "pdkmaster", pdkmaster_writer.draw, ""
+    # the fallback needs an empty XOR of both drawings, which cannot be shown without PDKMaster
+    raise BuildError(f"{cell}: PDKMaster is not installed, so klayout.db may not stand in for it")
+
+
+def build(cells, template):
+    from attune.lef import write_lef
+    from attune.verilog import write_verilog
+    from attune.floorplan import plan_cell
+
+    # read every table before writing anything, so a bad one leaves no view behind
+    tables = {cell: load_sizes(Path("sizes") / f"{cell}.toml", size_keys()) for cell in cells}
+    plans = {cell: plan_cell(cell, template, sizes) for cell, sizes in tables.items()}
+    writers = {cell: choose_writer(cell, sizes) for cell, sizes in tables.items()}
+
+    _write(BUILD / "lef" / "attune_site.lef", site_lef(template))
+    rows = []
+    for cell, sizes in tables.items():
+        start = time.monotonic()
+        topology = TOPOLOGIES[sizes["topology"]]()
+        name, draw, reason = writers[cell]
+        gds = BUILD / "gds" / f"{cell}.gds"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        partial = gds.parent / f"{cell}.partial.gds"
+        draw(plans[cell], partial)
+        partial.replace(gds)
+        directions = {pin: "INPUT" for pin in topology.inputs}
+        directions.update({pin: "OUTPUT" for pin in topology.outputs})
+        _write(BUILD / "cdl" / f"{cell}.cdl", write_cdl(cell, sizes))
+        _write(BUILD / "lef" / f"{cell}.lef", write_lef(gds, cell, template["row"]["site"], directions))
+        _write(BUILD / "verilog" / f"{cell}.v", write_verilog(cell, topology))
+        area = plans[cell].width * plans[cell].height
+        print(f"{cell}: drawn by {name} in {time.monotonic() - start:.1f} s, {area:.2f} um2" + (f" ({reason})" if reason else ""))
+        rows.append((cell, name, reason, area))
+
+    table = ["| cell | layout writer | why | area (um2) |", "|---|---|---|---|"]
+    table += [f"| {cell} | {name} | {reason or 'PDKMaster drew every device of the cell'} | {area:.2f} |" for cell, name, reason, area in rows]
+    _write(BUILD / "writers.md", "\n".join(table) + "\n")
+
+
+def views():
+    """Copy the built views over the committed ones, and the writer table into the README."""
+    for view in VIEWS:
+        source = BUILD / view
+        if not source.is_dir():
+            raise BuildError(f"{source}: not built; run attune build first")
+        for path in sorted(source.iterdir()):
+            if path.suffix == ".partial":
+                continue
+            Path(view).mkdir(exist_ok=True)
+            shutil.copyfile(path, Path(view) / path.name)
+    readme = Path("README.md")
+    text = readme.read_text()
+    if TABLE_BEGIN not in text or TABLE_END not in text:
+        raise BuildError("README.md: writer table markers are missing")
+    head, rest = text.split(TABLE_BEGIN, 1)
+    _, tail = rest.split(TABLE_END, 1)
+    table = (BUILD / "writers.md").read_text()
+    _write(readme, head + TABLE_BEGIN + "\n" + table + TABLE_END + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="attune")
     commands = parser.add_subparsers(dest="command", required=True)
     cdl = commands.add_parser("cdl", help="write cdl/CELL.cdl from topology and size table")
     cdl.add_argument("cells", nargs="+")
+    draw = commands.add_parser("build", help="draw cells into build/ with their CDL, LEF and Verilog")
+    draw.add_argument("cells", nargs="+")
+    commands.add_parser("views", help="copy built views over the committed ones")
     commands.add_parser("site", help="write lef/attune_site.lef from template.toml")
     arguments = parser.parse_args(argv)
 
@@ -49,16 +133,24 @@ def main(argv=None):
         template = load_template("template.toml")
         if arguments.command == "site":
             _write(Path("lef/attune_site.lef"), site_lef(template))
-            return 0
-
-        # read every table before writing anything, so a bad one leaves no view behind
-        tables = {cell: load_sizes(Path("sizes") / f"{cell}.toml", size_keys()) for cell in _cells(arguments.cells)}
-        for cell, sizes in tables.items():
-            _write(Path("cdl") / f"{cell}.cdl", write_cdl(cell, sizes))
-            print(f"{cell}: cdl/{cell}.cdl")
-    except TableError as error:
+        elif arguments.command == "views":
+            views()
+        elif arguments.command == "build":
+            build(_cells(arguments.cells), template)
+        else:
+            tables = {cell: load_sizes(Path("sizes") / f"{cell}.toml", size_keys()) for cell in _cells(arguments.cells)}
+            for cell, sizes in tables.items():
+                _write(Path("cdl") / f"{cell}.cdl", write_cdl(cell, sizes))
+                print(f"{cell}: cdl/{cell}.cdl")
+    except (TableError, PlanError, BuildError) as error:
         print(f"attune: {error}", file=sys.stderr)
         return 2
+    except Exception as error:
+        # writer errors name the cell and the device
+        if type(error).__name__ in ("WriterError", "LefError", "VerilogError"):
+            print(f"attune: {error}", file=sys.stderr)
+            return 2
+        raise
     return 0
 
 

@@ -4,6 +4,7 @@ from attune.topology import TOPOLOGIES
 
 FUNCTIONS = {
     "srpl_xor2": {"Y": lambda a, b: a ^ b},
+    "srpl_xor2_unbuffered": {"Y": lambda a, b: a ^ b},
 }
 
 
@@ -42,6 +43,17 @@ def evaluate(networks, vector):
     return outputs
 
 
+def pins(topology, nodes):
+    # an output inverter turns the opposite latch node into the pin
+    if not topology.buffers:
+        return nodes
+    outputs = {}
+    for pin, node in topology.buffers.items():
+        value = nodes.get(node)
+        outputs[pin] = None if value is None else 1 - value
+    return outputs
+
+
 def mismatches(topology_name, networks=None):
     topology = TOPOLOGIES[topology_name]()
     networks = topology.networks if networks is None else networks
@@ -51,7 +63,8 @@ def mismatches(topology_name, networks=None):
     rails = [name for name in topology.inputs if not name.endswith("_N")]
     found = []
     for vector in legal_vectors(topology.inputs):
-        outputs = evaluate(networks, vector)
+        nodes = evaluate(networks, vector)
+        outputs = pins(topology, nodes)
         for output, function in functions.items():
             expected = function(*(vector[name] for name in rails))
             got = (outputs.get(output), outputs.get(f"{output}_N"))

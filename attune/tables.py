@@ -10,7 +10,7 @@ WRITERS = ("pdkmaster", "klayout")
 TEMPLATE_KEYS = {
     "row": {"height", "tracks", "track_pitch", "site", "site_width"},
     "rails": {"layer", "width"},
-    "wells": {"nwell_bottom", "psd_bottom"},
+    "wells": {"nwell_bottom", "psd_bottom", "psd_top", "nwell_top"},
 }
 
 

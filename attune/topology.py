@@ -21,8 +21,10 @@ class Topology:
     inputs: tuple
     outputs: tuple
     devices: tuple
-    # pass networks: output node -> list of (control, pass) pairs
+    # pass networks: latch node -> list of (control, pass) pairs
     networks: dict
+    # output pin -> latch node whose inverse drives it; empty where latch nodes are the pins
+    buffers: dict = None
 
     @property
     def ports(self):
@@ -46,18 +48,43 @@ def _pass_devices(networks):
     return tuple(devices)
 
 
-def srpl_xor2():
-    # Y = A ^ B: B selects A_N or A onto Y
-    networks = {
-        "Y": [("B_N", "A"), ("B", "A_N")],
-        "Y_N": [("B_N", "A_N"), ("B", "A")],
+def _buffer(out, node):
+    return (
+        Device(f"buffer_n_{out}", "nmos", out, node, "VSS", "buffer_n"),
+        Device(f"buffer_p_{out}", "pmos", out, node, "VDD", "buffer_p"),
+    )
+
+
+def _xor2_networks(node, node_n):
+    # B selects A_N or A onto the latch node
+    return {
+        node: [("B_N", "A"), ("B", "A_N")],
+        node_n: [("B_N", "A_N"), ("B", "A")],
     }
+
+
+def srpl_xor2():
+    # latch nodes stay inside, and each pin is driven from the opposite node
+    networks = _xor2_networks("L", "L_N")
     return Topology(
         "srpl_xor2",
         ("A", "A_N", "B", "B_N"),
         ("Y", "Y_N"),
+        _pass_devices(networks) + _latch("L", "L_N") + _buffer("Y", "L_N") + _buffer("Y_N", "L"),
+        networks,
+        {"Y": "L_N", "Y_N": "L"},
+    )
+
+
+def srpl_xor2_unbuffered():
+    networks = _xor2_networks("Y", "Y_N")
+    return Topology(
+        "srpl_xor2_unbuffered",
+        ("A", "A_N", "B", "B_N"),
+        ("Y", "Y_N"),
         _pass_devices(networks) + _latch("Y", "Y_N"),
         networks,
+        {},
     )
 
 
@@ -71,14 +98,20 @@ def inv():
             Device("p", "pmos", "Y", "A", "VDD", "p"),
         ),
         {},
+        {},
     )
 
 
 def tap():
-    return Topology("tap", (), (), (), {})
+    return Topology("tap", (), (), (), {}, {})
 
 
-TOPOLOGIES = {"srpl_xor2": srpl_xor2, "inv": inv, "tap": tap}
+TOPOLOGIES = {
+    "srpl_xor2": srpl_xor2,
+    "srpl_xor2_unbuffered": srpl_xor2_unbuffered,
+    "inv": inv,
+    "tap": tap,
+}
 
 
 def size_keys():

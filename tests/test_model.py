@@ -10,8 +10,8 @@ def test_xor2_network_matches_function():
 
 def test_swapped_pass_and_control_fails():
     networks = {node: list(branches) for node, branches in srpl_xor2().networks.items()}
-    control, source = networks["Y"][0]
-    networks["Y"][0] = (source, control)
+    control, source = networks["L"][0]
+    networks["L"][0] = (source, control)
     assert mismatches("srpl_xor2", networks)
 
 

@@ -79,6 +79,6 @@ def test_cdl_of_xor2(project):
     assert main(["cdl", "attune_srpl_xor2_x1"]) == 0
     text = (project / "cdl" / "attune_srpl_xor2_x1.cdl").read_text()
     assert ".SUBCKT attune_srpl_xor2_x1 A A_N B B_N Y Y_N VDD VSS" in text
-    assert text.count("sg13_lv_nmos") == 6
-    assert text.count("sg13_lv_pmos") == 2
+    assert text.count("sg13_lv_nmos") == 8
+    assert text.count("sg13_lv_pmos") == 4
     assert " m=" not in text

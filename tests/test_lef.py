@@ -1,0 +1,183 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from attune.lef import LefError, write_lef
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+DIRECTIONS = {"A": "INPUT", "Y": "OUTPUT"}
+
+BOUNDARY = [((189, 4), (0, 0, 1440, 3360))]
+RAILS = [
+    ((8, 0), (0, 3140, 1440, 3580)),
+    ((8, 2), (0, 3140, 1440, 3580)),
+    ((8, 0), (0, -220, 1440, 220)),
+    ((8, 2), (0, -220, 1440, 220)),
+]
+RAIL_LABELS = [((8, 25), "VDD", 720, 3360), ((8, 25), "VSS", 720, 0)]
+SIGNALS = [
+    ((8, 0), (200, 1400, 500, 1800)),
+    ((8, 2), (200, 1400, 500, 1800)),
+    ((8, 0), (900, 600, 1100, 2800)),
+    ((8, 2), (900, 1400, 1100, 1800)),
+    # joined to Y, so it belongs to the Y port
+    ((8, 0), (1100, 2600, 1300, 2800)),
+    ((8, 0), (200, 2200, 400, 2600)),
+    ((10, 0), (600, 1000, 800, 2000)),
+]
+SIGNAL_LABELS = [((8, 25), "A", 350, 1600), ((8, 25), "Y", 1000, 1600)]
+
+INVERTER_LEF = """\
+# written by attune build from attune_inv_x1 in cell.gds
+MACRO attune_inv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN attune_inv_x1 0 0 ;
+  SIZE 1.440 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE attune_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.200 1.400 0.500 1.800 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.900 0.600 1.100 2.600 ;
+        RECT 0.900 2.600 1.300 2.800 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.140 1.440 3.580 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.200 2.200 0.400 2.600 ;
+    LAYER Metal2 ;
+      RECT 0.600 1.000 0.800 2.000 ;
+  END
+END attune_inv_x1
+"""
+
+
+def draw(directory, shapes, labels, cell="attune_inv_x1"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+    for layer, box in shapes:
+        top.shapes(layout.layer(*layer)).insert(db.Box(*box))
+    for layer, string, x, y in labels:
+        top.shapes(layout.layer(*layer)).insert(db.Text(string, x, y))
+    path = directory / "cell.gds"
+    layout.write(str(path))
+    return path
+
+
+def inverter(directory):
+    return draw(directory, BOUNDARY + RAILS + SIGNALS, RAIL_LABELS + SIGNAL_LABELS)
+
+
+def test_inverter(tmp_path):
+    assert write_lef(inverter(tmp_path), "attune_inv_x1", directions=DIRECTIONS) == INVERTER_LEF
+
+
+def test_tap_has_only_rails(tmp_path):
+    text = write_lef(draw(tmp_path, BOUNDARY + RAILS, RAIL_LABELS, "attune_tap"), "attune_tap")
+    assert [line.strip() for line in text.splitlines() if line.strip().startswith("PIN")] == ["PIN VDD", "PIN VSS"]
+    assert "OBS" not in text
+    assert "SITE attune_site ;" in text
+
+
+@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not on PATH")
+def test_openroad_reads_macro(tmp_path):
+    lef = tmp_path / "attune_inv_x1.lef"
+    lef.write_text(write_lef(inverter(tmp_path), "attune_inv_x1", directions=DIRECTIONS))
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_lef {TECH_LEF}\n"
+        f"read_lef {ROOT / 'lef/attune_site.lef'}\n"
+        f"read_lef {lef}\n"
+        "set master [[ord::get_db] findMaster attune_inv_x1]\n"
+        'puts "site [[$master getSite] getName] size [$master getWidth] [$master getHeight]"\n'
+        "foreach term [$master getMTerms] { puts \"pin [$term getName] [$term getIoType] [$term getSigType]\" }\n"
+    )
+    result = subprocess.run(
+        ["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+        capture_output=True, text=True, timeout=60,
+    )
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "error" not in output.lower(), output
+    assert "site attune_site size 1440 3360" in output
+    assert sorted(line for line in output.splitlines() if line.startswith("pin ")) == [
+        "pin A INPUT SIGNAL",
+        "pin VDD INOUT POWER",
+        "pin VSS INOUT GROUND",
+        "pin Y OUTPUT SIGNAL",
+    ]
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(LefError, match="cell.gds: file not found"):
+        write_lef(tmp_path / "cell.gds", "attune_inv_x1", directions=DIRECTIONS)
+
+
+def test_garbled_file(tmp_path):
+    path = inverter(tmp_path)
+    path.write_bytes(path.read_bytes()[:200])
+    with pytest.raises(LefError, match="cannot read GDS"):
+        write_lef(path, "attune_inv_x1", directions=DIRECTIONS)
+
+
+def test_wrong_cell(tmp_path):
+    with pytest.raises(LefError, match="no cell named attune_tap"):
+        write_lef(inverter(tmp_path), "attune_tap")
+
+
+@pytest.mark.parametrize(
+    "shapes, labels, message",
+    [
+        (RAILS + SIGNALS, RAIL_LABELS + SIGNAL_LABELS, "no prBoundary"),
+        (BOUNDARY + RAILS + SIGNALS, RAIL_LABELS + SIGNAL_LABELS[:1], r"pin shape at .* has no label"),
+        (BOUNDARY + RAILS + SIGNALS, RAIL_LABELS + SIGNAL_LABELS + [((8, 25), "Z", 1000, 1700)], "labels Y, Z"),
+        (BOUNDARY + RAILS + SIGNALS, RAIL_LABELS + SIGNAL_LABELS + [((8, 25), "B", 300, 2400)], "label B lies outside"),
+        (BOUNDARY + RAILS + SIGNALS, RAIL_LABELS + SIGNAL_LABELS + [((10, 25), "B", 700, 1500)], "label B on layer 10/25"),
+        (BOUNDARY + RAILS + SIGNALS + [((8, 0), (500, 1500, 900, 1700))], RAIL_LABELS + SIGNAL_LABELS, "joins pins A and Y"),
+        (BOUNDARY + RAILS, RAIL_LABELS, "has no pin A, Y"),
+    ],
+    ids=["boundary", "unlabelled pin", "two labels", "stray label", "label layer", "shorted pins", "pin not drawn"],
+)
+def test_bad_drawing(tmp_path, shapes, labels, message):
+    with pytest.raises(LefError, match=message):
+        write_lef(draw(tmp_path, shapes, labels), "attune_inv_x1", directions=DIRECTIONS)
+
+
+def test_missing_direction(tmp_path):
+    with pytest.raises(LefError, match="no direction given for pin Y"):
+        write_lef(inverter(tmp_path), "attune_inv_x1", directions={"A": "INPUT"})

@@ -13,12 +13,14 @@ Python 3.12 is needed (klayout-pex requires it) and PDK_ROOT must point at a fol
 
 The sign-off command `signoff` must be installed. Only SIGNOFF PASS, its last line, is signed off. Open items stand in signoff/pending.
 
-## State
+## Layout writers
 
-The package writes the schematics (cdl/) of attune_inv_x1, attune_tap and attune_srpl_xor2_x1 from their topologies and size tables, and the site abstract lef/attune_site.lef from template.toml. No cell layout is drawn yet, so no layout writer has run and `signoff run` is not yet part of CI. The switch-level model of the XOR2 pass network is checked against its Boolean function by the unit tests.
+Each size table names the writer that draws its cell. `make` draws every cell into build/ and prints which writer drew it, and `make views` copies the built CDL, LEF and Verilog over the committed ones and rewrites the table below.
 
-| cell | layout writer |
-|---|---|
-| attune_inv_x1 | not drawn yet |
-| attune_tap | not drawn yet |
-| attune_srpl_xor2_x1 | not drawn yet |
+<!-- writer table: written by attune views -->
+| cell | layout writer | why | area (um2) |
+|---|---|---|---|
+| attune_inv_x1 | pdkmaster | PDKMaster drew every device of the cell | 4.84 |
+| attune_tap | pdkmaster | PDKMaster drew every device of the cell | 1.61 |
+| attune_srpl_xor2_x1 | pdkmaster | PDKMaster drew every device of the cell | 19.35 |
+<!-- end of writer table -->
