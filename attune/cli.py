@@ -126,10 +126,11 @@ def main(argv=None):
     draw.add_argument("cells", nargs="+")
     commands.add_parser("views", help="copy built views over the committed ones")
     commands.add_parser("site", help="write lef/attune_site.lef from template.toml")
+    parser.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
     arguments = parser.parse_args(argv)
 
     try:
-        kit_root()
+        kit_root(arguments.kit)
         template = load_template("template.toml")
         if arguments.command == "site":
             _write(Path("lef/attune_site.lef"), site_lef(template))

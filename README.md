@@ -4,18 +4,33 @@ attune-srpl is a cell library for IHP SG13G2 built on swing-restored pass-transi
 
 ## Set-up
 
-Python 3.12 is needed (klayout-pex requires it) and PDK_ROOT must point at a folder that holds ihp-sg13g2.
+Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a folder that holds ihp-sg13g2. The Makefile takes python3.12 from PATH, or else pyenv's 3.12, and installs the package with PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell and klayout into build/venv.
 
-    make         # builds every cell that exists
+    make         # draws every cell that exists into build/, with its CDL, LEF and Verilog
     make test    # unit tests, as run by .ci/run
+    make views   # copies the built CDL, LEF and Verilog over the committed ones
 
 ## Tools
 
-The sign-off command `signoff` must be installed. Only SIGNOFF PASS, its last line, is signed off. Open items stand in signoff/pending.
+The sign-off command `signoff` must be installed, with the KLayout, Magic, Netgen and ngspice that it calls. `signoff run signoff/attune.toml` judges the library, and only SIGNOFF PASS, its last line, is signed off. Items not met yet stand in signoff/pending.
+
+## Cells
+
+| cell | inputs | outputs | function |
+|---|---|---|---|
+| attune_srpl_xor2_x1 | A A_N B B_N | Y Y_N | Y = A ^ B, from an SRPL latch through an inverter on each output |
+| attune_inv_x1 | A | Y | Y = ~A |
+| attune_tap | | | substrate and NWell ties, one site wide |
+
+The latch nodes of an SRPL cell stay inside it, and each output pin is driven by an inverter from the opposite latch node, because a latch node at a pin is back-driven by the pass inputs that it feeds.
+
+## Template
+
+Rows are 3.36 um high, eight Metal1 tracks of 0.42 um, on the site attune_site of 0.48 um (lef/attune_site.lef). VDD and VSS are Metal1 rails of 0.31 um centred on the top and bottom edges. The NWell and pSD lower edges lie at 1.74 um in every cell, so the nMOS band is the taller one. Logic cells hold no ties, and attune_tap fills any gap of a row.
 
 ## Layout writers
 
-Each size table names the writer that draws its cell. `make` draws every cell into build/ and prints which writer drew it, and `make views` copies the built CDL, LEF and Verilog over the committed ones and rewrites the table below.
+The planner (attune/floorplan.py) turns a topology, its size table and the template into a cell plan, with the rule values of attune/rules.py. Each size table names the writer that draws its cell: PDKMaster with c4m-pdk-ihpsg13g2, or klayout.db with a written reason. A unit test draws every cell with both writers and compares the GDS layer by layer. Without PDKMaster the build stops rather than letting klayout.db stand in for it. The table below is written by `make views`.
 
 <!-- writer table: written by attune views -->
 | cell | layout writer | why | area (um2) |
