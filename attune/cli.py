@@ -9,7 +9,7 @@ from attune.plan import PlanError
 from attune.tables import TableError, kit_root, load_sizes, load_template
 from attune.topology import TOPOLOGIES, size_keys
 
-CORE = ["attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1"]
+CORE = ["attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1", "attune_srpl_fa_x1", "attune_srpl_in_x1"]
 SETS = {"core": CORE}
 BUILD = Path("build")
 VIEWS = ("cdl", "lef", "verilog")

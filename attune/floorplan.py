@@ -25,7 +25,7 @@ def widths(topology, sizes):
     return table
 
 
-def island(canvas, kind, start, items, width_of):
+def island(canvas, kind, start, items, width_of, align="middle"):
     """One diffusion island: contact nets and devices alternate, starting at column start."""
     half = RULES["Cnt.a"] / 2 + RULES["Cnt.c"]
     spans = {}
@@ -37,7 +37,7 @@ def island(canvas, kind, start, items, width_of):
             continue
         neighbours = [items[position] for position in (offset - 1, offset + 1) if 0 <= position < len(items)]
         height = max(width_of[name] for name in neighbours)
-        spans[index] = (item, canvas.contacts(kind, column(index), height, item))
+        spans[index] = (item, canvas.contacts(kind, column(index), height, item, align))
     return spans
 
 
@@ -154,7 +154,262 @@ def srpl_xor2(canvas, topology, width_of):
         strip(canvas, index, p_spans[index][1][0], canvas.height, "VDD")
 
 
-FLOORPLANS = {"inv": (inv, 3), "tap": (tap, 1), "srpl_xor2": (srpl_xor2, 12)}
+# poly bridges under the nMOS band and in the channel, and Metal2 tracks over the p band
+BRIDGE_LOW = (0.34, 0.47)
+BRIDGE_HIGH = (1.80, 1.93)
+BOTTOM_TRACK = 0.63
+# a via's Metal2 overhangs its track by 0.045 um, so tracks keep 0.455 um to hold M2.b
+TRACKS = (1.47, 1.925, 2.38, 2.835)
+
+
+def bottom_contact(canvas, x, net):
+    canvas.poly_contact(x, 0.47, net)
+
+
+def latch_pair(canvas, start, node, node_n, width_of, outputs=None):
+    """Cross-coupled latch of node and node_n, with an output inverter on each side if outputs
+    names the pins driven from node_n and node; returns the columns of the node strips."""
+    half = RULES["Gat.a"] / 2
+    if outputs:
+        out, out_n = outputs
+        left = [out, f"buffer_n_{out}", "VSS", f"latch_n_{node}", node]
+        right = [node_n, f"latch_n_{node_n}", "VSS", f"buffer_n_{out_n}", out_n]
+        left_p = [out, f"buffer_p_{out}", "VDD", f"latch_p_{node}", node]
+        right_p = [node_n, f"latch_p_{node_n}", "VDD", f"buffer_p_{out_n}", out_n]
+    else:
+        left = ["VSS", f"latch_n_{node}", node]
+        right = [node_n, f"latch_n_{node_n}", "VSS"]
+        left_p = ["VDD", f"latch_p_{node}", node]
+        right_p = [node_n, f"latch_p_{node_n}", "VDD"]
+    node_column = start + len(left) - 1
+    node_n_column = node_column + 2
+    n_left = island(canvas, "nmos", start, left, width_of)
+    p_left = island(canvas, "pmos", start, left_p, width_of)
+    n_right = island(canvas, "nmos", node_n_column, right, width_of)
+    p_right = island(canvas, "pmos", node_n_column, right_p, width_of)
+
+    # node_n gates on the left join in the channel, node gates on the right under the band
+    for offset in range(1, len(left), 2):
+        index = start + offset
+        bottom, _ = device_extent(canvas, "nmos", width_of[left[offset]])
+        _, top = device_extent(canvas, "pmos", width_of[left_p[offset]])
+        canvas.gate(column(index), bottom, top, node_n)
+    for offset in range(1, len(right), 2):
+        index = node_n_column + offset
+        _, top = device_extent(canvas, "pmos", width_of[right_p[offset]])
+        canvas.gate(column(index), BRIDGE_LOW[0], top, node)
+    contact_n = snap(column(node_n_column) - 0.115)
+    canvas.rect("GatPoly", column(start + 1) - half, BRIDGE_HIGH[0], contact_n, BRIDGE_HIGH[1], node_n)
+    canvas.poly_contact(contact_n, 1.80, node_n)
+    contact = column(node_column + 1)
+    canvas.rect("GatPoly", contact, BRIDGE_LOW[0], column(node_n_column + len(right) - 2) + half, BRIDGE_LOW[1], node)
+    bottom_contact(canvas, contact, node)
+    canvas.rect("Metal1", column(node_column) - 0.08, 0.34, contact + 0.08, 0.60, node)
+
+    # strips
+    strip(canvas, node_column, 0.34, p_left[node_column][1][1], node)
+    strip(canvas, node_n_column, n_right[node_n_column][1][0], p_right[node_n_column][1][1], node_n)
+    for spans_n, spans_p in ((n_left, p_left), (n_right, p_right)):
+        for index, (net, (low, high)) in spans_n.items():
+            if net == "VSS":
+                strip(canvas, index, 0, high, "VSS")
+                strip(canvas, index, spans_p[index][1][0], canvas.height, "VDD")
+    pins = {}
+    if outputs:
+        for index, net in ((start, out), (node_n_column + len(right) - 1, out_n)):
+            pins[net] = (index, n_left.get(index, n_right.get(index))[1][0], (p_left.get(index) or p_right.get(index))[1][1])
+    return node_column, node_n_column, pins
+
+
+def gates(canvas, start, items, width_of, low_nets):
+    """Gate poly of an nMOS pass island: nets in low_nets reach down to the bridge under the band."""
+    for offset in range(1, len(items), 2):
+        name = items[offset]
+        bottom, top = device_extent(canvas, "nmos", width_of[name])
+        net = GATE_NETS[name]
+        if net in low_nets:
+            canvas.gate(column(start + offset), BRIDGE_LOW[0], top, net)
+        else:
+            canvas.gate(column(start + offset), bottom, BRIDGE_HIGH[1], net)
+
+
+GATE_NETS = {}
+
+
+def track(canvas, level, first, last, net):
+    y = TRACKS[level] if level >= 0 else BOTTOM_TRACK
+    canvas.rect("Metal2", first - 0.145, y - 0.10, last + 0.145, y + 0.10, net)
+    for x in (first, last):
+        canvas.via1(x, y, net)
+
+
+def srpl_fa(canvas, topology, width_of):
+    half = RULES["Gat.a"] / 2
+    GATE_NETS.clear()
+    GATE_NETS.update({device.name: device.gate for device in topology.devices})
+
+    # latch of A ^ B, then its pass network
+    h_column, h_n_column, _ = latch_pair(canvas, 0, "H", "H_N", width_of)
+    ring = ["H", "pass_H_1", "B_N", "pass_H_N_0", "H_N", "pass_H_N_1", "B", "pass_H_0", "H"]
+    ring_n = island(canvas, "nmos", 8, ring, width_of, "edge")
+    gates(canvas, 8, ring, width_of, {"A"})
+
+    # sum and carry pass networks, controlled by H and H_N
+    carry = ["A", "pass_CL_0", "CL", "pass_CL_1", "CI", "pass_SL_N_1", "SL_N", "pass_SL_N_0", "CI_N",
+             "pass_CL_N_1", "CL_N", "pass_CL_N_0", "A_N"]
+    sum_ = ["CI_N", "pass_SL_1", "SL", "pass_SL_0", "CI"]
+    carry_n = island(canvas, "nmos", 18, carry, width_of, "edge")
+    sum_n = island(canvas, "nmos", 32, sum_, width_of, "edge")
+    gates(canvas, 18, carry, width_of, {"H"})
+    gates(canvas, 32, sum_, width_of, {"H"})
+
+    # output latches
+    sl_column, sl_n_column, sum_pins = latch_pair(canvas, 38, "SL", "SL_N", width_of, ("S", "S_N"))
+    cl_column, cl_n_column, carry_pins = latch_pair(canvas, 50, "CL", "CL_N", width_of, ("CO", "CO_N"))
+
+    # A gates of the ring under the band, A_N gates in the channel
+    a_contact = snap(column(8) - 0.12)
+    canvas.rect("GatPoly", a_contact, BRIDGE_LOW[0], column(13) + half, BRIDGE_LOW[1], "A")
+    bottom_contact(canvas, a_contact, "A")
+    canvas.rect("GatPoly", column(11) - half, BRIDGE_HIGH[0], column(15) + half, BRIDGE_HIGH[1], "A_N")
+    canvas.poly_contact(column(14), 1.95, "A_N")
+
+    # H gates of both networks under the band, fed from the ring's H at column 16
+    h_contact = snap(column(17) - 0.10)
+    canvas.rect("GatPoly", h_contact, BRIDGE_LOW[0], column(33) + half, BRIDGE_LOW[1], "H")
+    bottom_contact(canvas, h_contact, "H")
+    canvas.rect("Metal1", column(16) - 0.08, 0.34, h_contact + 0.08, 0.60, "H")
+    # H_N gates in the channel, fed at column 18
+    canvas.rect("GatPoly", column(18), BRIDGE_HIGH[0], column(35) + half, BRIDGE_HIGH[1], "H_N")
+    canvas.poly_contact(column(18), 1.95, "H_N")
+
+    # stubs from the pass islands
+    low = lambda spans, index: spans[index][1][0]
+    high = lambda spans, index: spans[index][1][1]
+    strip(canvas, 8, low(ring_n, 8), TRACKS[3] + 0.145, "H")
+    strip(canvas, 12, low(ring_n, 12), TRACKS[2] + 0.145, "H_N")
+    strip(canvas, 14, 1.82, TRACKS[1] + 0.45, "A_N")
+    strip(canvas, 16, 0.34, TRACKS[3] + 0.145, "H")
+    strip(canvas, 18, BOTTOM_TRACK - 0.145, high(carry_n, 18), "A")
+    strip(canvas, 18, 1.82, TRACKS[2] + 0.145, "H_N")
+    strip(canvas, 20, low(carry_n, 20), TRACKS[3] + 0.145, "CL")
+    strip(canvas, 24, low(carry_n, 24), TRACKS[0] + 0.25, "SL_N")
+    strip(canvas, 28, low(carry_n, 28), TRACKS[2] + 0.145, "CL_N")
+    strip(canvas, 34, low(sum_n, 34), TRACKS[1] + 0.145, "SL")
+    # CI and CI_N in two Metal1 lanes under the band, CI_N nested inside CI
+    # the lower lane keeps M1.e from the rail over its long parallel run
+    strip(canvas, 22, 0.375, high(carry_n, 22), "CI")
+    strip(canvas, 36, 0.375, high(sum_n, 36), "CI")
+    canvas.rect("Metal1", column(22) - 0.08, 0.375, column(36) + 0.08, 0.535, "CI")
+    strip(canvas, 26, 0.715, high(carry_n, 26), "CI_N")
+    strip(canvas, 32, 0.715, high(sum_n, 32), "CI_N")
+    canvas.rect("Metal1", column(26) - 0.08, 0.715, column(32) + 0.08, 0.875, "CI_N")
+
+    # latch strips reach up to their tracks
+    strip(canvas, h_column, 0.34, TRACKS[3] + 0.145, "H")
+    strip(canvas, h_n_column, 1.15, TRACKS[2] + 0.145, "H_N")
+    strip(canvas, cl_column, 0.34, TRACKS[3] + 0.145, "CL")
+    strip(canvas, cl_n_column, 1.15, TRACKS[2] + 0.145, "CL_N")
+
+    # Metal1 cannot cross between the islands, so these nets run on Metal2
+    track(canvas, -1, a_contact, column(18), "A")
+    track(canvas, 0, column(24), column(sl_n_column), "SL_N")
+    # the via beside the channel contact of SL_N would leave a Metal1 notch
+    canvas.rect("Metal1", column(sl_n_column) - 0.195, TRACKS[0] - 0.145, column(sl_n_column) + 0.105, 1.93, "SL_N")
+    track(canvas, 1, column(14), column(30), "A_N")
+    track(canvas, 1, column(34), column(sl_column), "SL")
+    track(canvas, 2, column(h_n_column), column(12), "H_N")
+    canvas.via1(column(18), TRACKS[2], "H_N")
+    canvas.rect("Metal2", column(12), TRACKS[2] - 0.10, column(18) + 0.145, TRACKS[2] + 0.10, "H_N")
+    track(canvas, 2, column(28), column(cl_n_column), "CL_N")
+    track(canvas, 3, column(h_column), column(16), "H")
+    canvas.via1(column(8), TRACKS[3], "H")
+    track(canvas, 3, column(20), column(cl_column), "CL")
+
+    # pins
+    canvas.pin("A", a_contact - 0.13, 0.34, a_contact + 0.25, BOTTOM_TRACK + 0.145)
+    canvas.pin("A_N", column(30) - 0.08, low(carry_n, 30), column(30) + 0.14, TRACKS[1] + 0.145)
+    canvas.pin("B", column(14) - 0.22, 1.00, column(14) + 0.16, high(ring_n, 14))
+    canvas.pin("B_N", column(10) - 0.16, 1.00, column(10) + 0.16, high(ring_n, 10))
+    canvas.pin("CI", column(36) - 0.08, 0.375, column(36) + 0.08, high(sum_n, 36))
+    canvas.pin("CI_N", column(32) - 0.08, 0.715, column(32) + 0.08, high(sum_n, 32))
+    for net, (index, bottom, top) in {**sum_pins, **carry_pins}.items():
+        widen = {"CO": (-0.16, 0.08), "CO_N": (-0.08, 0.19)}.get(net, (-0.08, 0.08))
+        canvas.pin(net, column(index) + widen[0], bottom, column(index) + widen[1], top)
+
+
+def srpl_in(canvas, topology, width_of):
+    half = RULES["Gat.a"] / 2
+    # transmission gate: its pMOS (gate at VSS) left of A, its nMOS (gate at VDD) right of it
+    tg_p = island(canvas, "pmos", 0, ["T", "gate_p", "A"], width_of)
+    tg_n = island(canvas, "nmos", 2, ["A", "gate_n", "T"], width_of)
+    _, top = device_extent(canvas, "pmos", width_of["gate_p"])
+    canvas.gate(column(1), BRIDGE_LOW[0], top, "VSS")
+    bottom_contact(canvas, column(1), "VSS")
+    strip(canvas, 1, 0, 0.60, "VSS")
+    tie = snap(max(2.72, canvas.p_bottom + width_of["gate_p"] + 0.22))
+    bottom, _ = device_extent(canvas, "nmos", width_of["gate_n"])
+    canvas.gate(column(3), bottom, tie, "VDD")
+    canvas.poly_contact(column(3), tie, "VDD")
+    strip(canvas, 3, tie - 0.13, canvas.height, "VDD")
+
+    # first inverter and the Y buffer share VSS; the Y_N buffer stands alone
+    n_right = island(canvas, "nmos", 6, ["X", "first_n", "VSS", "buffer_n_Y", "Y"], width_of)
+    p_right = island(canvas, "pmos", 6, ["X", "first_p", "VDD", "buffer_p_Y", "Y"], width_of)
+    n_out = island(canvas, "nmos", 12, ["Y_N", "buffer_n_Y_N", "VSS"], width_of)
+    p_out = island(canvas, "pmos", 12, ["Y_N", "buffer_p_Y_N", "VDD"], width_of)
+    bottom, _ = device_extent(canvas, "nmos", width_of["first_n"])
+    _, top = device_extent(canvas, "pmos", width_of["first_p"])
+    canvas.gate(column(7), bottom, top, "A")
+    _, top = device_extent(canvas, "pmos", width_of["buffer_p_Y"])
+    canvas.gate(column(9), BRIDGE_LOW[0], top, "X")
+    _, top = device_extent(canvas, "pmos", width_of["buffer_p_Y_N"])
+    canvas.gate(column(13), 0.32, top, "T")
+
+    # X reaches the Y buffer under the band
+    contact_x = snap(column(6) + 0.14)
+    canvas.rect("GatPoly", contact_x, BRIDGE_LOW[0], column(9) + half, BRIDGE_LOW[1], "X")
+    bottom_contact(canvas, contact_x, "X")
+    strip(canvas, 6, 0.34, p_right[6][1][1], "X")
+    canvas.rect("Metal1", column(6) - 0.08, 0.34, contact_x + 0.08, 0.60, "X")
+
+    # A on the first inverter's gate, jogged over the supply column to a via
+    middle = snap((canvas.n_top + canvas.p_bottom) / 2)
+    canvas.poly_contact(column(7) + 0.08, middle, "A")
+    canvas.rect("Metal1", column(7), middle - 0.145, column(8) + 0.105, middle + 0.145, "A")
+    strip(canvas, 2, tg_n[2][1][0], tg_p[2][1][1], "A")
+    canvas.via1(column(2), middle, "A")
+    canvas.via1(column(8), middle, "A")
+    canvas.rect("Metal2", column(2) - 0.145, middle - 0.10, column(8) + 0.145, middle + 0.10, "A")
+
+    # T: both halves of the gate and the Y_N buffer's gate, on the bottom track
+    t_contact = snap(column(13) - 0.08)
+    bottom_contact(canvas, t_contact, "T")
+    strip(canvas, 4, BOTTOM_TRACK - 0.145, tg_n[4][1][1], "T")
+    strip(canvas, 0, middle - 0.145, tg_p[0][1][1], "T")
+    canvas.via1(column(0), middle, "T")
+    canvas.rect("Metal2", column(0) - 0.10, BOTTOM_TRACK, column(0) + 0.10, middle, "T")
+    for x in (column(4), t_contact):
+        canvas.via1(x, BOTTOM_TRACK, "T")
+    canvas.rect("Metal1", t_contact - 0.105, 0.34, t_contact + 0.105, 0.80, "T")
+    canvas.rect("Metal2", column(0) - 0.145, BOTTOM_TRACK - 0.10, t_contact + 0.145, BOTTOM_TRACK + 0.10, "T")
+
+    # supplies and outputs
+    for index, spans_n, spans_p in ((8, n_right, p_right), (14, n_out, p_out)):
+        strip(canvas, index, 0, spans_n[index][1][1], "VSS")
+        strip(canvas, index, spans_p[index][1][0], canvas.height, "VDD")
+    canvas.pin("A", column(2) - 0.08, tg_n[2][1][0], column(2) + 0.08, tg_p[2][1][1])
+    canvas.pin("Y", column(10) - 0.08, n_right[10][1][0], column(10) + 0.08, p_right[10][1][1])
+    canvas.pin("Y_N", column(12) - 0.08, n_out[12][1][0], column(12) + 0.08, p_out[12][1][1])
+
+
+FLOORPLANS = {
+    "inv": (inv, 3),
+    "tap": (tap, 1),
+    "srpl_xor2": (srpl_xor2, 12),
+    "srpl_fa": (srpl_fa, 37),
+    "srpl_in": (srpl_in, 10),
+}
 
 
 def plan_cell(cell, template, sizes):

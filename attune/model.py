@@ -2,9 +2,20 @@ from itertools import product
 
 from attune.topology import TOPOLOGIES
 
+def _sum(a, b, ci):
+    return a ^ b ^ ci
+
+
+def _carry(a, b, ci):
+    return int(a + b + ci >= 2)
+
+
 FUNCTIONS = {
     "srpl_xor2": {"Y": lambda a, b: a ^ b},
     "srpl_xor2_unbuffered": {"Y": lambda a, b: a ^ b},
+    "srpl_fa": {"S": _sum, "CO": _carry},
+    "srpl_fa_unbuffered": {"S": _sum, "CO": _carry},
+    "srpl_fa_two_level": {"S": _sum, "CO": _carry},
 }
 
 
@@ -24,6 +35,8 @@ def legal_vectors(inputs):
 
 
 def evaluate(networks, vector):
+    # networks are evaluated in order, so a later level reads the nodes of an earlier one
+    vector = dict(vector)
     outputs = {}
     for node, branches in networks.items():
         driven = set()
@@ -34,12 +47,12 @@ def evaluate(networks, vector):
             for signal in (control, source):
                 if signal not in vector:
                     raise ModelError(f"branch {branch!r} of {node} names unknown signal {signal!r}")
-            if vector[control]:
+            if vector[control] is None:
+                driven.add(None)
+            elif vector[control]:
                 driven.add(vector[source])
-        if len(driven) != 1:
-            outputs[node] = None
-        else:
-            outputs[node] = driven.pop()
+        outputs[node] = driven.pop() if len(driven) == 1 and None not in driven else None
+        vector[node] = outputs[node]
     return outputs
 
 
@@ -52,6 +65,11 @@ def pins(topology, nodes):
         value = nodes.get(node)
         outputs[pin] = None if value is None else 1 - value
     return outputs
+
+
+def respond(topology, vector):
+    """Pin values of a cell for one legal input vector, from its pass networks."""
+    return pins(topology, evaluate(topology.networks, vector))
 
 
 def mismatches(topology_name, networks=None):

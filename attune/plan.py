@@ -113,8 +113,11 @@ class Canvas:
         half = self.length / 2
         self.rect("GatPoly", x - half, y0, x + half, y1, net)
 
-    def contacts(self, kind, x, height, net=""):
-        """Diffusion contacts in a column whose Activ is at least height tall; returns the Metal1 span."""
+    def contacts(self, kind, x, height, net="", align="middle"):
+        """Diffusion contacts in a column whose Activ is at least height tall; returns the Metal1 span.
+
+        With align "edge" the contacts sit at the Activ edge nearest the channel, which leaves
+        room under an nMOS island for Metal1 lanes."""
         cont = RULES["Cnt.a"]
         enclosure = RULES["Cnt.c"]
         pitch = cont + RULES["Cnt.b"]
@@ -124,6 +127,9 @@ class Canvas:
         self.rect("Activ", x - half, y0, x + half, y1)
         count = max(1, int((height - 2 * enclosure + RULES["Cnt.b"]) / pitch + 1e-9))
         middle = (y0 + y1) / 2
+        if align == "edge":
+            span = (count - 1) * pitch + cont
+            middle = y1 - enclosure - span / 2 if kind == "nmos" else y0 + enclosure + span / 2
         first = middle - (count - 1) * pitch / 2
         centres = [snap(first + index * pitch) for index in range(count)]
         for centre in centres:

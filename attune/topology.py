@@ -88,6 +88,98 @@ def srpl_xor2_unbuffered():
     )
 
 
+def _fa_networks(xor, xor_n, sum_, sum_n, carry, carry_n):
+    # A ^ B restored first; its latch nodes control one pass level each for sum and carry
+    return {
+        xor: [("A_N", "B"), ("A", "B_N")],
+        xor_n: [("A_N", "B_N"), ("A", "B")],
+        sum_: [(xor_n, "CI"), (xor, "CI_N")],
+        sum_n: [(xor_n, "CI_N"), (xor, "CI")],
+        carry: [(xor_n, "A"), (xor, "CI")],
+        carry_n: [(xor_n, "A_N"), (xor, "CI_N")],
+    }
+
+
+FA_PORTS = (("A", "A_N", "B", "B_N", "CI", "CI_N"), ("S", "S_N", "CO", "CO_N"))
+
+
+def srpl_fa():
+    networks = _fa_networks("H", "H_N", "SL", "SL_N", "CL", "CL_N")
+    return Topology(
+        "srpl_fa",
+        *FA_PORTS,
+        _pass_devices(networks)
+        + _latch("H", "H_N")
+        + _latch("SL", "SL_N")
+        + _latch("CL", "CL_N")
+        + _buffer("S", "SL_N")
+        + _buffer("S_N", "SL")
+        + _buffer("CO", "CL_N")
+        + _buffer("CO_N", "CL"),
+        networks,
+        {"S": "SL_N", "S_N": "SL", "CO": "CL_N", "CO_N": "CL"},
+    )
+
+
+def srpl_fa_unbuffered():
+    networks = _fa_networks("H", "H_N", "S", "S_N", "CO", "CO_N")
+    return Topology(
+        "srpl_fa_unbuffered",
+        *FA_PORTS,
+        _pass_devices(networks) + _latch("H", "H_N") + _latch("S", "S_N") + _latch("CO", "CO_N"),
+        networks,
+        {},
+    )
+
+
+def srpl_fa_two_level():
+    # the SRPL paper's form: B and CI meet in an unlatched first level, A selects in the second
+    networks = {
+        "T": [("B_N", "CI"), ("B", "CI_N")],
+        "T_N": [("B_N", "CI_N"), ("B", "CI")],
+        "G": [("B", "B"), ("B_N", "CI")],
+        "K": [("B", "CI"), ("B_N", "B")],
+        "G_N": [("B", "B_N"), ("B_N", "CI_N")],
+        "K_N": [("B", "CI_N"), ("B_N", "B_N")],
+        "S": [("A_N", "T"), ("A", "T_N")],
+        "S_N": [("A_N", "T_N"), ("A", "T")],
+        "CO": [("A", "G"), ("A_N", "K")],
+        "CO_N": [("A", "G_N"), ("A_N", "K_N")],
+    }
+    devices = []
+    for out, branches in networks.items():
+        size = "pass_far" if out in ("T", "T_N", "G", "K", "G_N", "K_N") else "pass"
+        for index, (control, source) in enumerate(branches):
+            devices.append(Device(f"pass_{out}_{index}", "nmos", out, control, source, size))
+    return Topology(
+        "srpl_fa_two_level",
+        *FA_PORTS,
+        tuple(devices) + _latch("S", "S_N") + _latch("CO", "CO_N"),
+        networks,
+        {},
+    )
+
+
+def srpl_in():
+    # Y through two inverters, Y_N through an always-on transmission gate and one inverter,
+    # so that both outputs pass two stages of about equal delay
+    return Topology(
+        "srpl_in",
+        ("A",),
+        ("Y", "Y_N"),
+        (
+            Device("first_n", "nmos", "X", "A", "VSS", "first_n"),
+            Device("first_p", "pmos", "X", "A", "VDD", "first_p"),
+            Device("gate_n", "nmos", "T", "VDD", "A", "gate_n"),
+            Device("gate_p", "pmos", "T", "VSS", "A", "gate_p"),
+        )
+        + _buffer("Y", "X")
+        + _buffer("Y_N", "T"),
+        {},
+        {},
+    )
+
+
 def inv():
     return Topology(
         "inv",
@@ -107,6 +199,10 @@ def tap():
 
 
 TOPOLOGIES = {
+    "srpl_fa": srpl_fa,
+    "srpl_fa_unbuffered": srpl_fa_unbuffered,
+    "srpl_fa_two_level": srpl_fa_two_level,
+    "srpl_in": srpl_in,
     "srpl_xor2": srpl_xor2,
     "srpl_xor2_unbuffered": srpl_xor2_unbuffered,
     "inv": inv,

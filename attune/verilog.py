@@ -1,6 +1,10 @@
 EXPRESSIONS = {
     "srpl_xor2": {"Y": "A ^ B"},
     "srpl_xor2_unbuffered": {"Y": "A ^ B"},
+    "srpl_fa": {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+    "srpl_fa_unbuffered": {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+    "srpl_fa_two_level": {"S": "A ^ B ^ CI", "CO": "(A & B) | (CI & (A ^ B))"},
+    "srpl_in": {"Y": "A"},
     "inv": {"Y": "~A"},
     "tap": {},
 }

@@ -4,19 +4,23 @@ Design review
 Reviewers who had only the requirements and the plan worked concrete cases
 against it, in ordinary operation, at limits and mode changes, and against the
 budgets. Short ngspice decks settled the cases where a number decided. The plan
-was changed for each finding below, and no requirement was eased. Nothing is
-built yet, so the last column names the build step that will cover each row.
+was changed for each finding below, and no requirement was eased. The last
+column names the check that covers each finding. Where that check is not built
+yet, it names the build step of the plan that adds it and the row of the
+pending list that holds it until then.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 34 8 28 16
+   :widths: 4 12 30 7 25 22
 
-   * - Finding
+   * - No.
+     - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - No adder flips in the swept grid
+   * - 1
+     - No adder flips in the swept grid
      - In a fanout-of-two cascade no stage past the first reaches the rail at
        pratio = nratio = 0.5 with 0.5 um pass devices, so all 36 grid points
        fail. The one-level adder with 1.0 um pass devices flips only in a
@@ -24,10 +28,13 @@ built yet, so the last column names the build step that will cover each row.
      - high
      - The size table chooses ``restored`` or ``two_level``. The sweep takes
        any ratio range and reports every surface, pick exits non-zero with
-       "no candidate", and the adder is sized from a sweep down to 0.1.
-     - The cascade bench and truth model (build step 2) and the sweep and
-       pick (build step 5), not built yet.
-   * - Latch flip weakest at sf
+       "no candidate", and the adder is sized from a sweep that reaches
+       below the grid.
+     - The adder cascade bench (build step 2, pending row attune:spec), and
+       the sweep and pick (build step 5, pending rows release1:study:sweep
+       and release1:study:pick).
+   * - 2
+     - Latch flip weakest at sf
      - XOR2 at 0.5/1.0 never flips at sf (stage four at 0.07 V after 20 ns,
        1.08 V, -40 C). Even 0.5/0.5 is slowest there, with 812 ps rising and
        1294 ps falling against 482 ps and 952 ps at ss and 125 C.
@@ -35,41 +42,54 @@ built yet, so the last column names the build step that will cover each row.
      - sf at 1.08 V and -40 C is a sign-off corner with its own Liberty. pick
        requires tt, ss and sf at -40, 27 and 125 C, and the sweep adds any
        required corner left out of ``--corners`` and says so.
-     - The sign-off corner sf_1p08V_m40C in the locked limits, and the sweep
-       and pick with the -40 C fault (build step 5, not built yet).
-   * - Short half period
+     - The corner sf_1p08V_m40C of the locked limits. The flip rows at sf
+       come with the cascade bench (build step 2, pending row attune:spec),
+       and the sweep and pick with the -40 C fault with build step 5
+       (pending rows release1:study:sweep and release1:fault:pick_drops_m40).
+   * - 3
+     - Short half period
      - XOR2 at 1.0/1.0, tt, 27 C reads 0.09 V at 1.9 ns but flips in 2.16 ns
        and 3.20 ns when held longer. A 2 ns half period hides the slope of
        the surface (the SRPL paper, Fig. 3).
      - high
      - Each input state is held for 20 ns. A point flips when its outputs
        reach the swing by the end, and any delay is recorded.
-     - The sweep and pick (build step 5, not built yet).
-   * - CI time budget
+     - The hold time of 20 ns in the specification, used by the cascade
+       bench (build step 2, pending row attune:spec) and the sweep (build
+       step 5, pending row release1:study:sweep).
+   * - 4
+     - CI time budget
      - A 49-instance adder deck takes 24 s per transient at a 10 ps step, and
        the whole CI run takes about 161 minutes on 2 cores against 120.
      - high
      - At most 200 core-minutes, 5 by 5 tables filled by one transient each,
        a 10 ps maximum step, and the run timed on two cores.
-     - Timing the CI run on two cores, finally with every corner and the full
-       block (build step 10, not built yet).
-   * - Committed Liberty for every corner
+     - The CI run prints the wall and CPU time of each stage, and each review
+       times it on two cores. The full load arrives with build step 10
+       (pending rows release1:corners:all and release1:block:every_cell).
+   * - 5
+     - Committed Liberty for every corner
      - ``make allcorners`` writes nine corners into lib/ while CI builds four,
        so the rebuilt check fails. All nine take 29 minutes on 8 cores.
      - high
      - lib/ holds the sign-off corners only. The other corners stay in
        build/lib, with a short committed table of their figures.
-     - The four sign-off corners in the locked limits, and the every-corner
-       build (build step 10, not built yet).
-   * - Slice routed before fill exists
+     - The four sign-off corners of the locked limits and the rebuilt check
+       of ``signoff`` on lib/ (build step 3, pending row attune:liberty). The
+       other corners come with build step 10 (pending row
+       release1:corners:all).
+   * - 6
+     - Slice routed before fill exists
      - A one-site gap leaves NWell pieces 0.48 um apart where NW.b needs
        0.62 um, and an untapped piece floats.
      - high
      - attune_tap is one site wide and fills every gap of the first slice
        until the fill cells replace it.
-     - The TAP cell (build step 1) and the routed four-bit slice (build
-       step 4), not built yet.
-   * - Slow and fast Liberty choice
+     - The one-site attune_tap, drawn and checked by drc and abutment of
+       ``signoff``, and the routed four-bit slice (build step 4, pending row
+       attune:routed).
+   * - 7
+     - Slow and fast Liberty choice
      - At ss and 1.08 V the SRPL XOR2 is slowest at 125 C (952 ps against
        881 ps at -40 C) while the kit's xor2 is slowest at -40 C, so no one
        temperature is slowest. A planted swap moves CMOS tables by under 1%.
@@ -77,24 +97,33 @@ built yet, so the last column names the build step that will cover each row.
      - Every sign-off corner gets its own Liberty at its own temperature. The
        slow and fast corners are chosen by the largest arc delay of the
        library.
-     - The corner-choice unit test with 881, 835 and 952 ps in both orders
-       (build step 3, not built yet).
-   * - Pass input capacitance
+     - The corner-choice unit test with 881, 835 and 952 ps in both orders,
+       planted as a fault (build step 3, pending row
+       release1:fault:liberty_corner_swap).
+   * - 8
+     - Pass input capacitance
      - A_N of XOR2 draws 5.3 fF over 1.2 V with a 1 fF load and 59 fF with
        50 fF, because a pass input hands the load back to its driver.
      - medium
      - SRPL outputs carry max_capacitance, and pass input capacitance is taken
-       at that load, as stated in the Liberty header and datasheet.
-     - The bench of attune_srpl_in_x1 driving attune_srpl_xor2_x1, comparing
-       OpenSTA with ngspice (build step 3, not built yet).
-   * - pick trusts the sweep
+       at that load, as stated in the Liberty header and datasheet. Buffered
+       outputs also keep the output load away from the pass inputs.
+     - max_capacitance and the pass input capacitance in the Liberty (build
+       step 3, pending rows attune:liberty and attune:arcs), and the
+       pass-input bench of attune_srpl_in_x1 driving attune_srpl_xor2_x1
+       against OpenSTA (build step 6, not yet named in the pending list).
+   * - 9
+     - pick trusts the sweep
      - A sweep with ``--temps 27,125`` leaves nothing to require at -40 C,
        and a sweep stopped after 12 of 36 points lets pick choose among 12.
      - medium
      - The sweep first writes a manifest of grid and corners. pick fails and
        writes nothing when any result is missing or no point remains.
-     - The sweep and pick with the -40 C fault (build step 5, not built yet).
-   * - Layout writer differs by machine
+     - The test of pick against the manifest and the -40 C fault (build step
+       5, pending rows release1:study:pick and
+       release1:fault:pick_drops_m40).
+   * - 10
+     - Layout writer differs by machine
      - Where PDKMaster does not install, cells fall back to klayout.db with
        different contacts, so the LEF differs on that machine alone while
        the device, pin and boundary test still passes.
@@ -102,18 +131,196 @@ built yet, so the last column names the build step that will cover each row.
      - The size table names the writer. Fallback to klayout.db is allowed
        only where the layer-by-layer GDS XOR of both writers is empty, and
        the build prints which writer ran.
-     - The cell size table's writer key and the writer XOR test (build
-       step 1, not built yet).
-   * - Verilog before Liberty
+     - The writer key of each size table, and the writer XOR test in the
+       unit tests.
+   * - 11
+     - Verilog before Liberty
      - A resized adder commits new Liberty with Verilog made from the old
        one, and the range check of ``signoff`` does not notice.
      - medium
      - verilog/ is written after characterisation with min:typ:max delays
        from the fast, typical and slow Liberty, and is listed as rebuilt.
-     - The Liberty and Verilog step (build step 3, not built yet).
-   * - Final build step too large
+     - The Verilog delays from the Liberty and the rebuilt check on verilog/
+       (build step 3, pending row attune:liberty). Until then verilog/ holds
+       behaviour without delays.
+   * - 12
+     - Final build step too large
      - Twelve cells, the flip-flop benches, the full block and every corner,
        at an hour per iteration, do not fit three hours.
      - medium
      - The old step 7 is split into four steps.
-     - The build order itself, steps 7 to 10 (not built yet).
+     - The build order itself, steps 7 to 10, whose parts are the pending
+       rows release1:cell of those cells, release1:corners:all and
+       release1:block:every_cell.
+   * - 13
+     - Adder outputs back-driven
+     - Driven by one-level adders of its own size, the unbuffered adder ends
+       ordered input pairs with wrong or partial outputs at tt, sf and ss.
+       A driven carry latch that glitches the wrong way drags the driving
+       adder's output to 0.42 V. No latch size from 0.15/0.15 to 0.5/0.5 um
+       helps.
+     - high
+     - Every SRPL output pin is driven by an inverter from the opposite
+       latch node. With 0.5/0.74 um inverters the adder passes all 64
+       ordered pairs at tt 27 C, sf -40 C, ss 125 C and ff -40 C.
+     - The output inverters of attune_srpl_xor2_x1, checked by lvs of
+       ``signoff``. The buffered adder and its driven truth bench at every
+       corner (build step 2, pending rows release1:cell:attune_srpl_fa_x1
+       and attune:spec).
+   * - 14
+     - XOR2 driving the adder never simulated
+     - The first XOR2 (pass 0.5 um, latch 0.25/0.25 um) driving the
+       unbuffered adder holds its outputs at 0.45 V and 0.23 V for CI = 0 at
+       tt and 27 C, and 78 of 132 adder output checks miss. Every row tested
+       identical gates or single cells.
+     - high
+     - The chain bench of input cell, XOR2 and adder over all ordered pairs
+       at every corner is the locked spec row chain_truth, and XOR2 moves to
+       buffered outputs.
+     - The buffered attune_srpl_xor2_x1 with its output inverters at
+       0.5/0.74 um, checked by lvs, and the switch-level model of XOR2
+       tested against its Boolean function. The chain_truth row (build step
+       2, pending row attune:spec).
+   * - 15
+     - Flip and truth rows miss the hardest transitions
+     - With A = B the cascade drives only the sum latch. A truth bench in
+       binary order covers 7 of the 56 ordered pairs and never makes the
+       carry fall from 110 to 010. An input cell of two inverters in series
+       makes even the buffered adder latch wrong values in 4 of 64 pairs.
+     - high
+     - The cascade also runs with A different from B and reports the worse
+       state. The driven truth bench uses library cells as drivers, the
+       largest fanout as load and a de Bruijn sequence of all ordered pairs.
+       The input cell aligns Y and Y_N.
+     - The adder cascade in both states and the driven truth bench (build
+       step 2, pending row attune:spec), and the aligned input cell (build
+       step 2, pending row release1:cell:attune_srpl_in_x1).
+   * - 16
+     - Block timing trusts Liberty for SRPL driving SRPL
+     - The adder's arcs are measured with an ideal ramp on a pass input,
+       while an XOR2 drives it in the slice, so OpenSTA can report positive
+       slack on a path that is really longer.
+     - medium
+     - The path bench of the extracted input cell, XOR2 and adder with
+       routed parasitics at ss 125 C and sf -40 C is compared with OpenSTA,
+       and block timing derates SRPL arcs by the worst ratio above 1.
+     - The path bench and its derate (build step 4, pending row
+       attune:routed).
+   * - 17
+     - Required sweep leaves pick nothing
+     - The unbuffered one-level adder flips at no point of ``--pratio
+       0.5:3:6 --nratio 0.5:3:6``. The buffered adder flips at 0.5/0.5 but
+       at none of seven other grid points tried at sf and -40 C.
+     - medium
+     - The requested grid always runs. When none of its points passes at
+       every required corner, the sweep adds marked points below it on a
+       0.05 step down to the minimum device width, and pick chooses among
+       all points.
+     - The sweep and pick (build step 5, pending rows release1:study:sweep
+       and release1:study:pick).
+   * - 18
+     - Input cell skew unchecked
+     - The input cell's own bench reads Y and Y_N only at the end of each
+       state, so a two-inverter input cell passes, and the adder's truth
+       bench is driven from adders.
+     - high
+     - The skew at max_capacitance is held to half the smallest skew that
+       makes the adder's truth bench miss between ideal sources. The adder's
+       truth bench also runs driven straight from input cells.
+     - The skew row of attune_srpl_in_x1 and the adder's truth bench driven
+       from input cells (build step 2, pending rows
+       release1:cell:attune_srpl_in_x1 and attune:spec).
+   * - 19
+     - New benches exceed the old budget
+     - De Bruijn benches at four corners and three temperatures on extracted
+       netlists cost tens of core-minutes more than the spec rows had, and a
+       CI sweep whose two points fail would extend to 49 points.
+     - high
+     - The spec rows have at most 50 core-minutes of ``signoff run``, the
+       truth benches hold 4 ns a state in CI, one extracted run of each
+       bench is timed before its rows are added, and the CI sweep never
+       extends.
+     - The timed extracted runs before the rows are added (build step 2,
+       pending row attune:spec), the two-point CI sweep (build step 5,
+       pending row release1:study:sweep) and the CI run timed on two cores.
+   * - 20
+     - Failing load cells unseen
+     - With buffered outputs a latch under test stays right however its
+       loads end up, so four unflipped load cells on a fanout of four leave
+       the truth bench green.
+     - medium
+     - The outputs of drivers and loads are compared with the model as well,
+       and the largest stated fanout is the one that passes everywhere.
+     - The driven truth bench (build step 2, pending row attune:spec), with
+       the switch-level model of XOR2 as its reference for XOR2.
+   * - 21
+     - Sweep extends on flip while pick needs the truth bench
+     - 0.5/0.5 flips everywhere but misses in the truth bench at one corner,
+       so no points are added and pick has no candidate.
+     - medium
+     - The extension is triggered by pick's own test.
+     - The sweep and pick (build step 5, pending rows release1:study:sweep
+       and release1:study:pick).
+   * - 22
+     - Path derate misses its own path
+     - A derate of 1.26 from a 780 ps path against 620 ps in OpenSTA, applied
+       to the 480 ps of SRPL arcs only, leaves the path 36 ps short, and the
+       same factor on early delays inflates hold slack at ff.
+     - medium
+     - The derate is taken per stage from the 50% crossings inside the path
+       bench and applied late only. An early derate comes from ff -40 C and
+       is at most 1.
+     - The path bench and its derate (build step 4, pending row
+       attune:routed).
+
+Cases of the second review
+--------------------------
+
+The second review of the plan raised four cases. Each held for the plan as it
+then stood, and each is already covered by a finding above, so no further
+change was made. Probe runs at one corner reproduce the key numbers of cases
+1, 2 and 4, as given in the record of probe runs for the cases of the second
+review.
+Case 3 needs Liberty and a routed block, which do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 30 7 25 22
+
+   * - No.
+     - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - XOR2 never simulated driving the adder
+     - The unbuffered XOR2 cannot pull an adder pass input that reaches two
+       latches at once, and no bench joins the two cells. At tt and 27 C, 78
+       of 132 adder output checks miss.
+     - high
+     - None beyond finding 14.
+     - Finding 14, with finding 16 for the routed parasitics.
+   * - C2
+     - Adder's hardest transitions untested
+     - With A different from B, CI must flip the sum and the carry latch
+       together, and a binary-order truth bench never lets the carry fall
+       from 110 to 010. At ss and 125 C the buffered adder cascade takes
+       1142 ps with A different from B against 803 ps with A = B.
+     - high
+     - None beyond finding 15.
+     - Finding 15.
+   * - C3
+     - Liberty wrong for SRPL driving SRPL
+     - Block timing uses arcs measured from an ideal ramp on a pass input.
+     - medium
+     - None beyond findings 16 and 22.
+     - Findings 16 and 22.
+   * - C4
+     - Required grid empty
+     - The unbuffered one-level adder flips at no point of the 0.5 to 3
+       grid, so pick would find no candidate. The buffered adder flips at
+       0.5/0.5 at sf and -40 C.
+     - medium
+     - None beyond findings 17 and 21.
+     - Findings 17 and 21.

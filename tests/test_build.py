@@ -40,6 +40,7 @@ def test_build_and_views(project, capsys):
         assert (project / "build" / view).is_file()
     assert cli.main(["views"]) == 0
     assert "| attune_tap | klayout | test | 1.61 |" in (project / "README.md").read_text()
+    assert "| attune_srpl_fa_x1 | klayout | test | 59.67 |" in (project / "README.md").read_text()
     assert (project / "lef" / "attune_srpl_xor2_x1.lef").is_file()
 
 
@@ -122,7 +123,7 @@ def test_fingers_are_refused():
 
 
 def test_plan_is_on_grid_and_inside_the_row():
-    for cell in ("attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1"):
+    for cell in cli.CORE:
         plan = plan_cell(cell, template(), sizes(cell))
         assert plan.width % 0.48 < 1e-9 or 0.48 - plan.width % 0.48 < 1e-9
         for rect in plan.rects:

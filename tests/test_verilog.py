@@ -5,7 +5,7 @@ from itertools import product
 import pytest
 
 from attune.model import FUNCTIONS
-from attune.topology import Topology, inv, srpl_xor2, srpl_xor2_unbuffered, tap
+from attune.topology import Topology, inv, srpl_fa, srpl_fa_two_level, srpl_fa_unbuffered, srpl_in, srpl_xor2, srpl_xor2_unbuffered, tap
 from attune.verilog import VerilogError, write_verilog
 
 XOR2 = """\
@@ -47,12 +47,16 @@ endmodule
 CELLS = {
     "attune_srpl_xor2_x1": srpl_xor2,
     "attune_srpl_xor2_unbuffered_x1": srpl_xor2_unbuffered,
+    "attune_srpl_fa_x1": srpl_fa,
+    "attune_srpl_fa_unbuffered_x1": srpl_fa_unbuffered,
+    "attune_srpl_fa_two_level_x1": srpl_fa_two_level,
+    "attune_srpl_in_x1": srpl_in,
     "attune_inv_x1": inv,
     "attune_tap": tap,
 }
 
-# the model has no entry for the inverter
-EXPECTED = {**FUNCTIONS, "inv": {"Y": lambda a: 1 - a}}
+# the model has no entry for the CMOS cells
+EXPECTED = {**FUNCTIONS, "inv": {"Y": lambda a: 1 - a}, "srpl_in": {"Y": lambda a: a}}
 
 needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 
@@ -99,7 +103,7 @@ def test_compiles(tmp_path, cell):
 
 
 @needs_iverilog
-@pytest.mark.parametrize("cell", ["attune_srpl_xor2_x1", "attune_srpl_xor2_unbuffered_x1", "attune_inv_x1"])
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell != "attune_tap"])
 def test_simulation(tmp_path, cell):
     topology = CELLS[cell]()
     source = tmp_path / f"{cell}.v"
