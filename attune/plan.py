@@ -90,7 +90,8 @@ class Canvas:
         return rect
 
     def check_width(self, kind, width):
-        if kind == "nmos" and width > self.n_top - 0.45 + 1e-9:
+        # poly ends keep Gat.d to the substrate ties of attune_tap, which reach 0.23 um into the row
+        if kind == "nmos" and width > self.n_top - 0.30 - RULES["Gat.c"] + 1e-9:
             raise PlanError(f"{self.plan.cell}: nMOS width {width} um does not fit the n band")
         if kind == "pmos" and self.p_bottom + width > self.p_gate_top + 1e-9:
             raise PlanError(f"{self.plan.cell}: pMOS width {width} um does not fit under pSD.i")

@@ -30,7 +30,8 @@ pending list that holds it until then.
        any ratio range and reports every surface, pick exits non-zero with
        "no candidate", and the adder is sized from a sweep that reaches
        below the grid.
-     - The adder cascade bench (build step 2, pending row attune:spec), and
+     - The adder cascade bench, whose rows fa_flipped and fa_swing are met
+       at every corner and temperature with the buffered one-level adder, and
        the sweep and pick (build step 5, pending rows release1:study:sweep
        and release1:study:pick).
    * - 2
@@ -42,9 +43,8 @@ pending list that holds it until then.
      - sf at 1.08 V and -40 C is a sign-off corner with its own Liberty. pick
        requires tt, ss and sf at -40, 27 and 125 C, and the sweep adds any
        required corner left out of ``--corners`` and says so.
-     - The corner sf_1p08V_m40C of the locked limits. The flip rows at sf
-       come with the cascade bench (build step 2, pending row attune:spec),
-       and the sweep and pick with the -40 C fault with build step 5
+     - The corner sf_1p08V_m40C of the locked limits, at which the adder's
+       flip rows are met (787 ps for two stages at -40 C), and the sweep and pick with the -40 C fault with build step 5
        (pending rows release1:study:sweep and release1:fault:pick_drops_m40).
    * - 3
      - Short half period
@@ -54,8 +54,8 @@ pending list that holds it until then.
      - high
      - Each input state is held for 20 ns. A point flips when its outputs
        reach the swing by the end, and any delay is recorded.
-     - The hold time of 20 ns in the specification, used by the cascade
-       bench (build step 2, pending row attune:spec) and the sweep (build
+     - The hold time of 20 ns in the specification, used by the adder
+       cascade bench, and the sweep (build
        step 5, pending row release1:study:sweep).
    * - 4
      - CI time budget
@@ -163,10 +163,9 @@ pending list that holds it until then.
      - Every SRPL output pin is driven by an inverter from the opposite
        latch node. With 0.5/0.74 um inverters the adder passes all 64
        ordered pairs at tt 27 C, sf -40 C, ss 125 C and ff -40 C.
-     - The output inverters of attune_srpl_xor2_x1, checked by lvs of
-       ``signoff``. The buffered adder and its driven truth bench at every
-       corner (build step 2, pending rows release1:cell:attune_srpl_fa_x1
-       and attune:spec).
+     - The output inverters of attune_srpl_xor2_x1 and attune_srpl_fa_x1,
+       checked by lvs of ``signoff``, and the spec row fa_truth, met at every
+       corner and temperature with the adder driven by adders.
    * - 14
      - XOR2 driving the adder never simulated
      - The first XOR2 (pass 0.5 um, latch 0.25/0.25 um) driving the
@@ -180,7 +179,7 @@ pending list that holds it until then.
      - The buffered attune_srpl_xor2_x1 with its output inverters at
        0.5/0.74 um, checked by lvs, and the switch-level model of XOR2
        tested against its Boolean function. The chain_truth row (build step
-       2, pending row attune:spec).
+       2, pending row attune:spec:chain_truth).
    * - 15
      - Flip and truth rows miss the hardest transitions
      - With A = B the cascade drives only the sum latch. A truth bench in
@@ -192,9 +191,10 @@ pending list that holds it until then.
        state. The driven truth bench uses library cells as drivers, the
        largest fanout as load and a de Bruijn sequence of all ordered pairs.
        The input cell aligns Y and Y_N.
-     - The adder cascade in both states and the driven truth bench (build
-       step 2, pending row attune:spec), and the aligned input cell (build
-       step 2, pending row release1:cell:attune_srpl_in_x1).
+     - The spec rows fa_flipped and fa_swing, whose cascade reports the
+       worse of its two states (A different from B was the worse at every
+       point), and fa_truth over all 64 ordered pairs, met at every corner
+       and temperature. The aligned input cell attune_srpl_in_x1.
    * - 16
      - Block timing trusts Liberty for SRPL driving SRPL
      - The adder's arcs are measured with an ideal ramp on a pass input,
@@ -227,9 +227,10 @@ pending list that holds it until then.
      - The skew at max_capacitance is held to half the smallest skew that
        makes the adder's truth bench miss between ideal sources. The adder's
        truth bench also runs driven straight from input cells.
-     - The skew row of attune_srpl_in_x1 and the adder's truth bench driven
-       from input cells (build step 2, pending rows
-       release1:cell:attune_srpl_in_x1 and attune:spec).
+     - The adder's truth bench driven straight from input cells, met at
+       every corner and temperature, and the stretch row in_skew, which
+       prints the skew (260 ps at ss and 125 C). The limit itself is not
+       measured yet (build step 2, second part).
    * - 19
      - New benches exceed the old budget
      - De Bruijn benches at four corners and three temperatures on extracted
@@ -240,9 +241,10 @@ pending list that holds it until then.
        truth benches hold 4 ns a state in CI, one extracted run of each
        bench is timed before its rows are added, and the CI sweep never
        extends.
-     - The timed extracted runs before the rows are added (build step 2,
-       pending row attune:spec), the two-point CI sweep (build step 5,
-       pending row release1:study:sweep) and the CI run timed on two cores.
+     - One extracted run of each adder bench, timed before its rows went
+       in: 7.4 and 10.6 core-minutes for the rows, 18 of the 50 (the build
+       report). The two-point CI sweep (build step 5, pending row
+       release1:study:sweep) and the CI run timed on two cores.
    * - 20
      - Failing load cells unseen
      - With buffered outputs a latch under test stays right however its
@@ -251,8 +253,9 @@ pending list that holds it until then.
      - medium
      - The outputs of drivers and loads are compared with the model as well,
        and the largest stated fanout is the one that passes everywhere.
-     - The driven truth bench (build step 2, pending row attune:spec), with
-       the switch-level model of XOR2 as its reference for XOR2.
+     - The spec row fa_truth, which compares drivers and loads as well as
+       the adder under test with the switch-level model. The XOR2 truth bench
+       (pending row attune:spec:xor2_truth).
    * - 21
      - Sweep extends on flip while pick needs the truth bench
      - 0.5/0.5 flips everywhere but misses in the truth bench at one corner,

@@ -115,6 +115,15 @@ def test_widest_pmos_fits():
     plan_cell("attune_inv_x1", template(), table)
 
 
+def test_nmos_too_wide_for_the_band():
+    table = sizes("attune_inv_x1")
+    table["devices"]["n"]["width"] = 0.96
+    with pytest.raises(PlanError, match="nMOS width 0.96 um"):
+        plan_cell("attune_inv_x1", template(), table)
+    table["devices"]["n"]["width"] = 0.95
+    plan_cell("attune_inv_x1", template(), table)
+
+
 def test_fingers_are_refused():
     table = sizes("attune_srpl_xor2_x1")
     table["devices"]["pass"]["fingers"] = 2

@@ -1,0 +1,204 @@
+Build report
+============
+
+The figures below come from the extracted netlists that ``signoff`` writes, at
+the four sign-off corners and the temperatures of the specification. They were
+made on 2026-12-22 by ``signoff run signoff/attune.toml`` on an 8-core machine,
+and each table names the bench that printed it.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Transistors
+     - Width (um)
+     - Area (um2)
+     - Layout writer
+   * - attune_srpl_fa_x1
+     - 32
+     - 17.76
+     - 59.67
+     - PDKMaster
+   * - attune_srpl_xor2_x1
+     - 12
+     - 5.76
+     - 19.35
+     - PDKMaster
+   * - attune_srpl_in_x1
+     - 8
+     - 4.80
+     - 16.13
+     - PDKMaster
+   * - attune_inv_x1
+     - 2
+     - 1.44
+     - 4.84
+     - PDKMaster
+   * - attune_tap
+     - 0
+     - 0.48
+     - 1.61
+     - PDKMaster
+
+The kit has no full adder. Two sg13g2_xor2_1 (10 transistors, 14.52 um2 each)
+and one sg13g2_mux2_1 (12 transistors, 18.14 um2) on the kit's 3.78 um row hold
+32 transistors in 47.18 um2, against 59.67 um2 for the dual-rail adder, whose
+four outputs are buffered.
+
+The adder uses 0.6 um pass nMOS, 0.3/0.3 um latches and 0.5/0.74 um output
+inverters. The 1.0 um pass devices of the buffered adder probe do not fit the
+nMOS band once a poly bridge runs under it, so the latch ratios of 0.5 were
+kept at a smaller scale. Before layout this sizing passed all 64 ordered input
+pairs with adders driving adders at tt 27 C, sf -40 C, ss 125 C and ff -40 C
+(the adder chain probe with ``BUFFER=0.5,0.74 BITS=3 DRIVE=fa`` and widths
+0.3 0.3 0.6).
+
+Adder cascade
+-------------
+
+``fa_cascade`` chains identical adders with a fanout of two: each sum drives CI
+of the next adder and A of a side adder. Delay runs from 0.5 VDD at CI of the
+first measured adder to 0.5 VDD at the sum of the second, so it covers two
+stages, and the larger of rise and fall is given. Energy is the charge drawn by
+the two measured adders over one period of 40 ns, times VDD, per adder. The
+state with A different from B, where CI flips the sum and the carry latch
+together, was the worse at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Delay, A = B (ps)
+     - Delay, A /= B (ps)
+     - Energy, A /= B (fJ)
+     - Swing (VDD)
+   * - tt 1.20 V
+     - -40 / 27 / 125
+     - 474 / 479 / 488
+     - 570 / 578 / 601
+     - 139 / 139 / 146
+     - 1.000
+   * - ss 1.08 V
+     - -40 / 27 / 125
+     - 794 / 790 / 780
+     - 948 / 943 / 943
+     - 108 / 108 / 110
+     - 1.000
+   * - sf 1.08 V
+     - -40 / 27 / 125
+     - 631 / 623 / 616
+     - 787 / 773 / 779
+     - 115 / 115 / 120
+     - 1.000
+   * - ff 1.32 V
+     - -40 / 27 / 125
+     - 308 / 316 / 329
+     - 380 / 393 / 421
+     - 177 / 181 / 194
+     - 1.000
+
+Every point flipped. The rows fa_flipped and fa_swing are met.
+
+Driven truth bench
+------------------
+
+``fa_truth`` drives the adder under test once from adders of its own size and
+once straight from input cells, loads each output pair with CI of an adder
+whose A and B differ and A of another adder, and steps A, B and CI through a de
+Bruijn sequence of 65 states, so every ordered pair of the 8 states occurs
+once. Each state is held 4 ns. At the end of every state the outputs of the
+adder under test, its drivers and its loads are compared with the switch-level
+model. No state mismatched at any corner and temperature, and the least swing
+of the adder under test was 0.9986 VDD (ff, -40 C). The row fa_truth is met.
+
+Input cell skew
+---------------
+
+``in_skew`` drives the input cell from an ideal 50 ps edge, loads Y and Y_N with
+the same two adder pass inputs, and prints the skew, the time between the
+0.5 VDD crossings of Y and Y_N, for A rising and falling. The skew is a stretch
+row. Its limit is half the smallest skew that makes the adder's truth bench
+miss, which is not measured yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A to Y, rise / fall (ps)
+     - A to Y_N, fall / rise (ps)
+     - Skew, A rising / falling (ps)
+   * - tt 1.20 V 27 C
+     - 250 / 84
+     - 73 / 180
+     - 177 / 96
+   * - ss 1.08 V 125 C
+     - 373 / 129
+     - 113 / 269
+     - 260 / 140
+   * - sf 1.08 V -40 C
+     - 249 / 103
+     - 93 / 171
+     - 156 / 69
+   * - ff 1.32 V -40 C
+     - 172 / 58
+     - 50 / 120
+     - 122 / 61
+
+The rising output is always the late one, because it must lift a pass input
+against the latches of the adders that it feeds. Before layout, a skew deck of
+the same load on schematic netlists gave 179 ps at ss with these widths, and
+134 ps with first stage and transmission gate at 0.98/0.45/0.45/0.75 um and
+0.98/0.75 um output inverters. The present floorplan cannot hold those widths,
+because its gate contact for the Y_N inverter sits under the nMOS band and the
+widest nMOS it draws is 0.95 um. On the same load before layout, a
+two-inverter input cell did not switch within 1.9 ns for A falling at tt, ss
+and ff.
+
+Bench cost
+----------
+
+Each time is one extracted run on one core, from ``signoff sim
+signoff/attune.toml BENCH --corner CORNER -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - One run (core-s)
+     - Runs for its rows
+     - Core-minutes
+   * - fa_cascade (fa_flipped, fa_swing)
+     - 37 (tt 27 C)
+     - 12
+     - 7.4
+   * - fa_truth (fa_truth)
+     - 51 (ss 125 C) to 53 (tt 27 C)
+     - 12
+     - 10.6
+   * - in_skew (stretch)
+     - 2 to 3
+     - 4
+     - 0.2
+
+The rows together take about 18 of their 50 core-minutes. The truth bench
+leaves the time step to ngspice because it reads settled states; with a 10 ps
+limit the same run took 230 s.
+
+Cross-checks
+------------
+
+Each figure that ``signoff`` does not simulate again was compared once with a
+second simulation, on schematic netlists at tt and 27 C. A deck with one
+measured adder in each state, driven and loaded as in the cascade
+(tests/cases/fa_cascade_single_stage.sp), gave twice its single-stage delay as
+372.4 ps rising and 308.7 ps falling against the bench's 370.6 ps and 309.2 ps
+with A = B, and 440.5 ps against 440.1 ps and 443.0 ps with A different from B.
+Its energy per adder was 61.43 fJ and 103.38 fJ against the bench's 61.45 fJ
+and 103.52 fJ. ngspice's own ``meas`` on the bench deck agreed with the
+bench's reading of the waveforms within 0.01 ps and 0.03%. The skew measurement
+is checked by unit tests on waveforms with known delays, each rail leading in
+turn.

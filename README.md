@@ -18,11 +18,17 @@ The sign-off command `signoff` must be installed, with the KLayout, Magic, Netge
 
 | cell | inputs | outputs | function |
 |---|---|---|---|
-| attune_srpl_xor2_x1 | A A_N B B_N | Y Y_N | Y = A ^ B, from an SRPL latch through an inverter on each output |
+| attune_srpl_fa_x1 | A A_N B B_N CI CI_N | S S_N CO CO_N | S = A ^ B ^ CI, CO = majority |
+| attune_srpl_xor2_x1 | A A_N B B_N | Y Y_N | Y = A ^ B |
+| attune_srpl_in_x1 | A | Y Y_N | Y = A, with Y and Y_N aligned |
 | attune_inv_x1 | A | Y | Y = ~A |
 | attune_tap | | | substrate and NWell ties, one site wide |
 
-The latch nodes of an SRPL cell stay inside it, and each output pin is driven by an inverter from the opposite latch node, because a latch node at a pin is back-driven by the pass inputs that it feeds.
+The latch nodes of an SRPL cell stay inside it, and each output pin is driven by an inverter from the opposite latch node, because a latch node at a pin is back-driven by the pass inputs that it feeds. The adder restores A ^ B in its own latch, which then controls one pass level each for sum and carry. The input cell passes A to Y through two inverters and to Y_N through an always-on transmission gate and one inverter, so that both outputs switch after two stages.
+
+## Benches
+
+The benches under benches/ are written by `python -m attune.bench decks` and judged by `signoff` at every sign-off corner and temperature. `fa_cascade` is the cascade of the SRPL paper (section II.B), run with A = B and with A different from B. `fa_truth` drives the adder from adders and from input cells through every ordered pair of its input states and compares drivers, adder and loads with the switch-level model. `in_skew` prints the skew between Y and Y_N of the input cell. The build report gives their figures and cost.
 
 ## Template
 
