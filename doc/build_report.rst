@@ -158,6 +158,69 @@ widest nMOS it draws is 0.95 um. On the same load before layout, a
 two-inverter input cell did not switch within 1.9 ns for A falling at tt, ss
 and ff.
 
+XOR2 cascade
+------------
+
+``xor2_cascade`` chains identical XOR2 gates with a fanout of two: each output
+drives the pass input A of the next gate and the control input B of a side
+gate. It runs with B = 0 on the chain (follow) and with B = 1 (invert), and
+gives the worse state. The kit's sg13g2_xor2_1 ran on the same cascade with
+plain ngspice on its schematic netlist, so its figures carry no wiring
+(``python -m attune.bench kit xor2_kit_cascade PROCESS TEMP``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - SRPL XOR2, two stages (ps)
+     - SRPL XOR2 energy (fJ)
+     - sg13g2_xor2_1, two stages (ps)
+     - sg13g2_xor2_1 energy (fJ)
+   * - tt 1.20 V
+     - -40 / 27 / 125
+     - 302 / 300 / 304
+     - 43.0 / 42.5 / 42.4
+     - 352 at 27 C
+     - 31.0 at 27 C
+   * - ss 1.08 V
+     - -40 / 27 / 125
+     - 531 / 518 / 504
+     - 35.0 / 34.7 / 34.0
+     - 549 at 125 C
+     - 24.4 at 125 C
+   * - sf 1.08 V
+     - -40 / 27 / 125
+     - 426 / 414 / 409
+     - 34.9 / 34.7 / 35.0
+     - 428 at -40 C
+     - 25.1 at -40 C
+   * - ff 1.32 V
+     - -40 / 27 / 125
+     - 191 / 193 / 202
+     - 51.7 / 51.3 / 53.5
+     - 229 at -40 C
+     - 39.1 at -40 C
+
+Every point flipped, with a least swing of 0.99997 VDD, so xor2_flipped and
+xor2_swing are met with the first sizing (pass 0.5 um, latch 0.25/0.25 um,
+output inverters 0.5/0.74 um), and the XOR2 was not resized. The kit's figures
+at tt and at ss and 125 C match the XOR2 cascade probe (352 ps and 549 ps).
+
+XOR2 and chain truth benches
+----------------------------
+
+``xor2_truth`` drives the XOR2 from XOR2s and again from input cells through
+every ordered pair of its four input states, with each output pair loaded by A
+of one XOR2 and B of another. ``chain_truth`` drives one XOR2 on each adder
+input from input cells, applies the negate on B of the XOR2 on A, loads the
+adder as ``fa_truth`` does, and steps through every ordered pair of the adder's
+8 states with the negate low, then every ordered pair of negate and A with B
+and CI at 0 (81 states of 4 ns). Both benches compare every cell's outputs with
+the switch-level model at the end of every state. Neither mismatched at any
+corner and temperature. The least swing of a cell under test was 0.9984 VDD in
+``xor2_truth`` and 0.9938 VDD in ``chain_truth``, both at ff and -40 C.
+
 Bench cost
 ----------
 
@@ -179,14 +242,26 @@ signoff/attune.toml BENCH --corner CORNER -j 1``.
      - 51 (ss 125 C) to 53 (tt 27 C)
      - 12
      - 10.6
+   * - xor2_cascade (xor2_flipped, xor2_swing)
+     - 13.9 (tt 27 C)
+     - 12
+     - 2.8
+   * - xor2_truth (xor2_truth)
+     - 8.3 (tt 27 C)
+     - 12
+     - 1.7
+   * - chain_truth (chain_truth)
+     - 31.5 (tt 27 C)
+     - 12
+     - 6.3
    * - in_skew (stretch)
      - 2 to 3
      - 4
      - 0.2
 
-The rows together take about 18 of their 50 core-minutes. The truth bench
-leaves the time step to ngspice because it reads settled states; with a 10 ps
-limit the same run took 230 s.
+The rows together take about 29 of their 50 core-minutes. The truth benches
+leave the time step to ngspice because they read settled states; with a 10 ps
+limit the adder's truth run took 230 s.
 
 Cross-checks
 ------------

@@ -178,8 +178,8 @@ pending list that holds it until then.
        buffered outputs.
      - The buffered attune_srpl_xor2_x1 with its output inverters at
        0.5/0.74 um, checked by lvs, and the switch-level model of XOR2
-       tested against its Boolean function. The chain_truth row (build step
-       2, pending row attune:spec:chain_truth).
+       tested against its Boolean function. The spec row chain_truth, met at
+       every corner and temperature with no mismatch.
    * - 15
      - Flip and truth rows miss the hardest transitions
      - With A = B the cascade drives only the sum latch. A truth bench in
@@ -241,9 +241,9 @@ pending list that holds it until then.
        truth benches hold 4 ns a state in CI, one extracted run of each
        bench is timed before its rows are added, and the CI sweep never
        extends.
-     - One extracted run of each adder bench, timed before its rows went
-       in: 7.4 and 10.6 core-minutes for the rows, 18 of the 50 (the build
-       report). The two-point CI sweep (build step 5, pending row
+     - One extracted run of each bench, timed before its rows went in:
+       about 29 of the 50 core-minutes for all rows (the build report, bench
+       cost). The two-point CI sweep (build step 5, pending row
        release1:study:sweep) and the CI run timed on two cores.
    * - 20
      - Failing load cells unseen
@@ -253,9 +253,9 @@ pending list that holds it until then.
      - medium
      - The outputs of drivers and loads are compared with the model as well,
        and the largest stated fanout is the one that passes everywhere.
-     - The spec row fa_truth, which compares drivers and loads as well as
-       the adder under test with the switch-level model. The XOR2 truth bench
-       (pending row attune:spec:xor2_truth).
+     - The spec rows fa_truth, xor2_truth and chain_truth, which compare
+       drivers and loads as well as the cell under test with the switch-level
+       model, met at every corner and temperature.
    * - 21
      - Sweep extends on flip while pick needs the truth bench
      - 0.5/0.5 flips everywhere but misses in the truth bench at one corner,
@@ -303,7 +303,8 @@ Case 3 needs Liberty and a routed block, which do not exist yet.
        of 132 adder output checks miss.
      - high
      - None beyond finding 14.
-     - Finding 14, with finding 16 for the routed parasitics.
+     - Finding 14: the spec row chain_truth on extracted netlists, met at
+       every corner and temperature. Finding 16 for the routed parasitics.
    * - C2
      - Adder's hardest transitions untested
      - With A different from B, CI must flip the sum and the carry latch
@@ -312,7 +313,9 @@ Case 3 needs Liberty and a routed block, which do not exist yet.
        1142 ps with A different from B against 803 ps with A = B.
      - high
      - None beyond finding 15.
-     - Finding 15.
+     - Finding 15: fa_cascade reports the worse of its two states, and
+       fa_truth covers all 64 ordered pairs, both met at every corner and
+       temperature.
    * - C3
      - Liberty wrong for SRPL driving SRPL
      - Block timing uses arcs measured from an ideal ramp on a pass input.

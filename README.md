@@ -28,7 +28,7 @@ The latch nodes of an SRPL cell stay inside it, and each output pin is driven by
 
 ## Benches
 
-The benches under benches/ are written by `python -m attune.bench decks` and judged by `signoff` at every sign-off corner and temperature. `fa_cascade` is the cascade of the SRPL paper (section II.B), run with A = B and with A different from B. `fa_truth` drives the adder from adders and from input cells through every ordered pair of its input states and compares drivers, adder and loads with the switch-level model. `in_skew` prints the skew between Y and Y_N of the input cell. The build report gives their figures and cost.
+The benches under benches/ are written by `python -m attune.bench decks` and judged by `signoff` at every sign-off corner and temperature. `fa_cascade` is the cascade of the SRPL paper (section II.B), run with A = B and with A different from B. `fa_truth` drives the adder from adders and from input cells through every ordered pair of its input states and compares drivers, adder and loads with the switch-level model. `xor2_cascade` and `xor2_truth` do the same for XOR2, and `chain_truth` runs input cells, XOR2 and adder together as the slice connects them. `in_skew` prints the skew between Y and Y_N of the input cell. The build report gives their figures and cost.
 
 ## Template
 
