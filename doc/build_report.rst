@@ -120,9 +120,11 @@ Input cell skew
 
 ``in_skew`` drives the input cell from an ideal 50 ps edge, loads Y and Y_N with
 the same two adder pass inputs, and prints the skew, the time between the
-0.5 VDD crossings of Y and Y_N, for A rising and falling. The skew is a stretch
-row. Its limit is half the smallest skew that makes the adder's truth bench
-miss, which is not measured yet.
+0.5 VDD crossings of Y and Y_N, for A rising and falling. Its limit is half
+the smallest skew that makes the adder's truth bench miss when injected between
+ideal sources. No skew up to 2000 ps made it miss at any corner, in either
+direction (``python -m attune.skew_limit``, the input cell's datasheet), so the
+row in_skew holds the skew to 1000 ps, and it is met.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +256,7 @@ signoff/attune.toml BENCH --corner CORNER -j 1``.
      - 31.5 (tt 27 C)
      - 12
      - 6.3
-   * - in_skew (stretch)
+   * - in_skew (in_skew)
      - 2 to 3
      - 4
      - 0.2

@@ -228,9 +228,10 @@ pending list that holds it until then.
        makes the adder's truth bench miss between ideal sources. The adder's
        truth bench also runs driven straight from input cells.
      - The adder's truth bench driven straight from input cells, met at
-       every corner and temperature, and the stretch row in_skew, which
-       prints the skew (260 ps at ss and 125 C). The limit itself is not
-       measured yet (build step 2, second part).
+       every corner and temperature, and the row in_skew, which
+       holds the skew (260 ps at worst, at ss and 125 C) to 1000 ps, half of
+       the 2000 ps up to which no injected skew made the adder's truth bench
+       miss.
    * - 19
      - New benches exceed the old budget
      - De Bruijn benches at four corners and three temperatures on extracted

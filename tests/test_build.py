@@ -12,18 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture
-def project(tmp_path, monkeypatch):
-    for name in ("template.toml", "sizes", "README.md"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, tmp_path / name)
-        else:
-            shutil.copy(source, tmp_path / name)
-    monkeypatch.chdir(tmp_path)
-    return tmp_path
-
-
 def klayout_only(project):
     # the build path that needs no PDKMaster
     for path in (project / "sizes").glob("*.toml"):

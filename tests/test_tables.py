@@ -11,18 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.fixture
-def project(tmp_path, monkeypatch):
-    for name in ("template.toml", "sizes"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, tmp_path / name)
-        else:
-            shutil.copy(source, tmp_path / name)
-    monkeypatch.chdir(tmp_path)
-    return tmp_path
-
-
 def test_committed_tables_load():
     load_template(ROOT / "template.toml")
     for path in (ROOT / "sizes").glob("*.toml"):
