@@ -331,10 +331,11 @@ def srpl_fa(canvas, topology, width_of):
     canvas.pin("A_N", column(30) - 0.08, low(carry_n, 30), column(30) + 0.14, TRACKS[1] + 0.145)
     canvas.pin("B", column(14) - 0.22, 1.00, column(14) + 0.16, high(ring_n, 14))
     canvas.pin("B_N", column(10) - 0.16, 1.00, column(10) + 0.16, high(ring_n, 10))
-    canvas.pin("CI", column(36) - 0.08, 0.375, column(36) + 0.08, high(sum_n, 36))
+    # pins reach a crossing of the router's 0.48 um and 0.42 um grids
+    canvas.pin("CI", column(36) - 0.08, 0.375, column(36) + 0.31, 0.70)
     canvas.pin("CI_N", column(32) - 0.08, 0.715, column(32) + 0.08, high(sum_n, 32))
     for net, (index, bottom, top) in {**sum_pins, **carry_pins}.items():
-        widen = {"CO": (-0.16, 0.08), "CO_N": (-0.08, 0.19)}.get(net, (-0.08, 0.08))
+        widen = {"S": (-0.08, 0.22), "S_N": (-0.31, 0.08), "CO": (-0.08, 0.16), "CO_N": (-0.08, 0.19)}[net]
         canvas.pin(net, column(index) + widen[0], bottom, column(index) + widen[1], top)
 
 
@@ -398,9 +399,9 @@ def srpl_in(canvas, topology, width_of):
     for index, spans_n, spans_p in ((8, n_right, p_right), (14, n_out, p_out)):
         strip(canvas, index, 0, spans_n[index][1][1], "VSS")
         strip(canvas, index, spans_p[index][1][0], canvas.height, "VDD")
-    canvas.pin("A", column(2) - 0.08, tg_n[2][1][0], column(2) + 0.08, tg_p[2][1][1])
+    canvas.pin("A", column(2) - 0.16, tg_n[2][1][0], column(2) + 0.08, tg_p[2][1][1])
     canvas.pin("Y", column(10) - 0.08, n_right[10][1][0], column(10) + 0.08, p_right[10][1][1])
-    canvas.pin("Y_N", column(12) - 0.08, n_out[12][1][0], column(12) + 0.08, p_out[12][1][1])
+    canvas.pin("Y_N", column(12) - 0.13, n_out[12][1][0], column(12) + 0.08, p_out[12][1][1])
 
 
 FLOORPLANS = {

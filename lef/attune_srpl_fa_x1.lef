@@ -44,9 +44,10 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.460 0.375 10.610 0.535 ;
+        RECT 6.460 0.375 10.840 0.535 ;
+        RECT 10.450 0.535 10.840 0.700 ;
         RECT 6.460 0.535 6.620 1.410 ;
-        RECT 10.450 0.535 10.610 1.410 ;
+        RECT 10.450 0.700 10.610 1.410 ;
     END
   END CI
   PIN CI_N
@@ -64,7 +65,7 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.020 1.050 11.180 2.720 ;
+        RECT 11.020 1.050 11.320 2.720 ;
     END
   END S
   PIN S_N
@@ -72,7 +73,7 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.870 1.050 14.030 2.720 ;
+        RECT 13.640 1.050 14.030 2.720 ;
     END
   END S_N
   PIN CO
@@ -80,7 +81,7 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.360 1.050 14.600 2.720 ;
+        RECT 14.440 1.050 14.680 2.720 ;
     END
   END CO
   PIN CO_N

@@ -11,9 +11,9 @@ MACRO attune_srpl_in_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.760 1.150 0.920 1.595 ;
-        RECT 0.735 1.595 0.945 1.885 ;
-        RECT 0.760 1.885 0.920 2.405 ;
+        RECT 0.680 1.150 0.920 1.595 ;
+        RECT 0.680 1.595 0.945 1.885 ;
+        RECT 0.680 1.885 0.920 2.405 ;
     END
   END A
   PIN Y
@@ -29,7 +29,7 @@ MACRO attune_srpl_in_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.610 1.050 3.770 2.720 ;
+        RECT 3.560 1.050 3.770 2.720 ;
     END
   END Y_N
   PIN VDD
