@@ -55,6 +55,23 @@ def test_obstruction_over_the_only_pin(tmp_path):
     assert all("DRT-0073" in result.detail and "2.300 0.340 2.680 0.775" in result.detail for result in results)
 
 
+def test_other_metal2_near_the_only_landing(tmp_path):
+    # 0.005 um past M2.b either side of the landing leaves no access point; at M2.b it passes
+    near = run_case(tmp_path, "case_near_landing", CASES / "pin_access_near_landing.lef")
+    assert [(result.orientation, result.verdict) for result in near if result.name == "A"] == [
+        ("R0", "no access point"),
+        ("MX", "no access point"),
+    ]
+    assert all("DRT-0073" in result.detail for result in near if result.name == "A")
+    clear = run_case(tmp_path, "case_clear_of_landing", CASES / "pin_access_clear_of_landing.lef")
+    assert [(result.orientation, result.name, result.passed) for result in clear] == [
+        ("R0", "A", True),
+        ("R0", "Y", True),
+        ("MX", "A", True),
+        ("MX", "Y", True),
+    ]
+
+
 def test_pin_off_every_crossing(tmp_path):
     results = run_case(tmp_path, "case_off_grid", CASES / "pin_access_off_grid.lef")
     assert [(result.orientation, result.name, result.verdict) for result in results] == [
