@@ -333,6 +333,18 @@ about 9 um, and H_N reaches the sum ring on a lane that couples to CL_N (0.75
 fF) and SL (0.44 fF). Moving the carry latch next to its pass islands needs
 six Metal2 lanes over one latch, where the row holds five with their vias.
 
+The XOR2 was reviewed the same way, and no variant was kept. Each variant was
+built, extracted and run with ``python -m attune.wiring attune_srpl_xor2_x1``
+at tt 27 C, against 299.7 ps and 42.49 fJ as drawn. Joining L's two ring ends
+on Metal1 under the ring gave 303.4 ps, a shorter L_N route 300.9 ps, L on
+Metal2 to a contact between the right gates 300.7 ps, and the shorter L_N route
+with L's link moved down 300.7 ps. L and L_N each cross about 13 columns,
+because each node's drains sit in one half of the cell and its gates in the
+other, so a change of layer or a short reroute moves them by a few hundredths
+of a femtofarad. The variants are not committed. The input cell was not
+redrawn, because its whole wiring is worth 6.9% of its delay and 1.7% of its
+skew, so no redraw can gain the 5% that a change must show.
+
 Cross-checks
 ------------
 
