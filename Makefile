@@ -19,8 +19,27 @@ $(INSTALLED): pyproject.toml
 test: $(INSTALLED)
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests
 
+# the five sign-off corners, process/temperature
+LIB_CORNERS = tt/27 ss/125 ss/-40 sf/-40 ff/-40
+CHAR = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.char
+
+lib: all
+	signoff extract signoff/attune.toml
+	rm -f build/lib/*.lib
+	for corner in $(LIB_CORNERS); do \
+		$(CHAR) core --corner $${corner%/*} --temp $${corner#*/} || exit 1; \
+	done
+
+# lib/ holds the five files of the last make lib, and nothing else
+lib-install:
+	rm -f lib/*.lib
+	mkdir -p lib
+	for corner in $(LIB_CORNERS); do \
+		ls build/lib/attune_$${corner%/*}_*V_$$(echo $${corner#*/} | tr - m)C.lib || exit 1; \
+	done | xargs -I{} cp {} lib/
+
 wiring: all
 	signoff extract signoff/attune.toml
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all views test wiring
+.PHONY: all views test wiring lib lib-install

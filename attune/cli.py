@@ -111,6 +111,11 @@ def views():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # characterisation keeps its own options in attune.char
+    if argv[:1] == ["char"]:
+        from attune import char
+        return char.main(argv[1:])
     parser = argparse.ArgumentParser(prog="attune")
     commands = parser.add_subparsers(dest="command", required=True)
     cdl = commands.add_parser("cdl", help="write cdl/CELL.cdl from topology and size table")
@@ -119,6 +124,7 @@ def main(argv=None):
     draw.add_argument("cells", nargs="+")
     commands.add_parser("views", help="copy built views over the committed ones")
     commands.add_parser("site", help="write lef/attune_site.lef from template.toml")
+    commands.add_parser("char", help="characterise cells into Liberty (attune char --help)")
     parser.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
     arguments = parser.parse_args(argv)
 

@@ -10,6 +10,8 @@ Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a fo
     make test    # unit tests, as run by .ci/run
     make views   # copies the built CDL, LEF and Verilog over the committed ones
     make wiring  # extracts the SRPL cells and writes the wiring report into build/wiring
+    make lib     # extracts the cells and characterises them at the five sign-off corners into build/lib
+    make lib-install  # copies those five Liberty files over lib/
 
 ## Tools
 
@@ -36,6 +38,12 @@ The benches under benches/ are written by `python -m attune.bench decks` and jud
 SRPL cells are sensitive to the capacitance of their own wiring, because every latch node carries its pass devices, its latch and its output inverter. `make wiring` extracts the cells with `signoff extract signoff/attune.toml` and runs `python -m attune.wiring core`, which gives each SRPL cell's wiring capacitance per net and per device, the largest coupling between complementary nets, and its cascade bench (the skew bench for the input cell) on the extracted netlist and on the same netlist without its wiring capacitors, at tt 1.20 V 27 C and ss 1.08 V -40 C. The share lost to wiring is (extracted - stripped) / extracted. doc/wiring.rst holds the table, and `python -m attune.wiring rst` writes it from the last report.
 
 The adder is drawn as its A ^ B latch and ring, the two carry pass islands, the sum latch with its ring between its halves (the form of the XOR2), and the carry latch. H and H_N are static while the cascade runs, so they take the long routes. CI and CI_N reach the sum ring on Metal2 over the n band, and CL and CL_N reach the carry latch on Metal2 lanes 0.44 um apart, one above the sum latch and one over the VDD rail.
+
+## Characterisation
+
+`attune char core --corner ss --temp 125` (or `python -m attune.char`) characterises every cell of the core set on the netlist that `signoff extract signoff/attune.toml` wrote, with the kit's models at that process, the supply of spec.toml and that temperature, and writes build/lib/attune_ss_1p08V_125C.lib. Without `--temp` it runs every temperature of spec.toml and writes the slowest one (the fastest for ff), chosen by the largest arc delay of the library. `make lib` runs the five sign-off corners of the locked limits (tt 1.20 V 27 C, ss 1.08 V 125 C, ss 1.08 V -40 C, sf 1.08 V -40 C, ff 1.32 V -40 C), and lib/ holds those five files. Runs are kept under build/char by the hash of their deck and netlist, so an interrupted run loses only its unfinished simulations.
+
+Each table has five input transitions (20, 50, 120, 300 and 700 ps, 20% to 80%) by five output loads (1, 3, 8, 20 and 50 fF). One ngspice run holds one instance of the cell for every point of a table, with a straight input ramp, a 5 ps print step and a 10 ps largest step. A dual-rail pair switches together, and every other input is held at each of its legal states in turn. Each delay and transition is that of the slowest state that the arc's `when` allows, and the energy of an input edge, less leakage and the charge of rising loads, is shared evenly among the outputs that switch. A pass input's capacitance is the charge that it draws over a full transition divided by VDD, with the largest load on every output and an input transition of 50 ps; a slower edge adds the current that the input sinks while it overcomes the latch. Leakage is given for every legal input state. A run that ngspice does not finish, or an output that does not end within 10% of VDD of its rail, fails with the cell, corner and file named, and no Liberty is written.
 
 ## Template
 
