@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from attune.cdl import write_cdl
+from attune.corners import LibertyError
 from attune.plan import PlanError
 from attune.tables import TableError, kit_root, load_sizes, load_template, write_atomic
 from attune.topology import TOPOLOGIES, size_keys
@@ -12,6 +13,7 @@ from attune.topology import TOPOLOGIES, size_keys
 CORE = ["attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1", "attune_srpl_fa_x1", "attune_srpl_in_x1"]
 SETS = {"core": CORE}
 BUILD = Path("build")
+LIBERTY = Path("lib")
 VIEWS = ("cdl", "lef", "verilog")
 TABLE_BEGIN = "<!-- writer table: written by attune views -->"
 TABLE_END = "<!-- end of writer table -->"
@@ -54,6 +56,13 @@ def choose_writer(cell, sizes):
     raise BuildError(f"{cell}: PDKMaster is not installed, so klayout.db may not stand in for it")
 
 
+def verilog_texts(tables, folder):
+    from attune.verilog import timing_corners, write_verilog
+
+    corners = timing_corners(folder)
+    return {cell: write_verilog(cell, TOPOLOGIES[sizes["topology"]](), corners) for cell, sizes in tables.items()}
+
+
 def build(cells, template):
     from attune.lef import write_lef
     from attune.verilog import write_verilog
@@ -63,6 +72,13 @@ def build(cells, template):
     tables = {cell: load_sizes(Path("sizes") / f"{cell}.toml", size_keys()) for cell in cells}
     plans = {cell: plan_cell(cell, template, sizes) for cell, sizes in tables.items()}
     writers = {cell: choose_writer(cell, sizes) for cell, sizes in tables.items()}
+
+    # the Verilog takes its delays from the committed Liberty, so that it equals verilog/ exactly
+    if LIBERTY.is_dir():
+        verilog = verilog_texts(tables, LIBERTY)
+    else:
+        print(f"{LIBERTY}/ does not exist, so the Verilog models carry no delays")
+        verilog = {cell: write_verilog(cell, TOPOLOGIES[sizes["topology"]]()) for cell, sizes in tables.items()}
 
     write_atomic(BUILD / "lef" / "attune_site.lef", site_lef(template))
     rows = []
@@ -79,7 +95,7 @@ def build(cells, template):
         directions.update({pin: "OUTPUT" for pin in topology.outputs})
         write_atomic(BUILD / "cdl" / f"{cell}.cdl", write_cdl(cell, sizes))
         write_atomic(BUILD / "lef" / f"{cell}.lef", write_lef(gds, cell, template["row"]["site"], directions))
-        write_atomic(BUILD / "verilog" / f"{cell}.v", write_verilog(cell, topology))
+        write_atomic(BUILD / "verilog" / f"{cell}.v", verilog[cell])
         area = plans[cell].width * plans[cell].height
         print(f"{cell}: drawn by {name} in {time.monotonic() - start:.1f} s, {area:.2f} um2" + (f" ({reason})" if reason else ""))
         rows.append((cell, name, reason, area))
@@ -119,6 +135,10 @@ def main(argv=None):
     draw.add_argument("cells", nargs="+")
     commands.add_parser("views", help="copy built views over the committed ones")
     commands.add_parser("site", help="write lef/attune_site.lef from template.toml")
+    verilog = commands.add_parser("verilog", help="write verilog/CELL.v with the delays of the fast, typical and slow Liberty")
+    verilog.add_argument("cells", nargs="+")
+    verilog.add_argument("--lib", type=Path, default=LIBERTY, help="folder of the sign-off corners' Liberty (default lib)")
+    verilog.add_argument("--out", type=Path, default=Path("verilog"), help="folder written (default verilog)")
     parser.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
     arguments = parser.parse_args(argv)
 
@@ -131,12 +151,17 @@ def main(argv=None):
             views()
         elif arguments.command == "build":
             build(_cells(arguments.cells), template)
+        elif arguments.command == "verilog":
+            tables = {cell: load_sizes(Path("sizes") / f"{cell}.toml", size_keys()) for cell in _cells(arguments.cells)}
+            for cell, text in verilog_texts(tables, arguments.lib).items():
+                write_atomic(arguments.out / f"{cell}.v", text)
+                print(f"{cell}: {arguments.out / cell}.v")
         else:
             tables = {cell: load_sizes(Path("sizes") / f"{cell}.toml", size_keys()) for cell in _cells(arguments.cells)}
             for cell, sizes in tables.items():
                 write_atomic(Path("cdl") / f"{cell}.cdl", write_cdl(cell, sizes))
                 print(f"{cell}: cdl/{cell}.cdl")
-    except (TableError, PlanError, BuildError) as error:
+    except (TableError, PlanError, BuildError, LibertyError) as error:
         print(f"attune: {error}", file=sys.stderr)
         return 2
     except Exception as error:

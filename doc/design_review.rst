@@ -102,9 +102,11 @@ it until then.
      - Every sign-off corner gets its own Liberty at its own temperature. The
        slow and fast corners are chosen by the largest arc delay of the
        library.
-     - The corner-choice unit test with the arc delays of finding 25 in both
-       orders, planted as a fault (build step 4, pending row
-       release1:fault:liberty_corner_swap).
+     - The corner-choice tests of tests/test_corners.py, with the XOR2 at
+       881, 835 and 952 ps in every order and the arc delays of finding 25
+       in both orders. The fault liberty_corner_swap exchanges worst and
+       best against them (pending row release1:fault:liberty_corner_swap
+       until ``signoff`` runs it).
    * - 8
      - Pass input capacitance
      - A_N of XOR2 draws 5.3 fF over 1.2 V with a 1 fF load and 59 fF with
@@ -145,9 +147,10 @@ it until then.
      - medium
      - verilog/ is written after characterisation with min:typ:max delays
        from the fast, typical and slow Liberty, and is listed as rebuilt.
-     - The Verilog delays from the Liberty and the rebuilt check on verilog/
-       (build step 4, pending row attune:liberty). Until then verilog/ holds
-       behaviour without delays.
+     - The Verilog delays from the Liberty, whose table entries are tested
+       in tests/test_verilog.py, and the rebuilt check on verilog/ (build
+       step 4, pending row attune:liberty). Until lib/ is committed,
+       verilog/ holds behaviour without delays.
    * - 12
      - Final build step too large
      - Twelve cells, the flip-flop benches, the full block and every corner,
@@ -331,9 +334,13 @@ it until then.
        spec rows keep their four corners, because their ss runs already
        cover -40 C. The corner-choice test uses these measured values.
      - The corner ss_1p08V_m40C of the locked limits, and the spec rows that
-       name their four corners with that reason. The corner's Liberty and
-       the corner-choice test with these values come with build step 4
-       (pending rows attune:liberty and release1:fault:liberty_corner_swap).
+       name their four corners with that reason. The corner-choice test
+       test_measured_ss_corners (tests/test_corners.py) chooses ss -40 C as
+       the slow corner from these values in both orders, and the fault
+       liberty_corner_swap is planted against it (pending row
+       release1:fault:liberty_corner_swap until ``signoff`` runs it). The
+       corner's Liberty comes with build step 4 (pending row
+       attune:liberty).
    * - 26
      - CI sweep has no budget line
      - The driven truth bench takes 78 s with 20 ns states against 30.5 s
