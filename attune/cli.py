@@ -60,7 +60,14 @@ def verilog_texts(tables, folder):
     from attune.verilog import timing_corners, write_verilog
 
     corners = timing_corners(folder)
-    return {cell: write_verilog(cell, TOPOLOGIES[sizes["topology"]](), corners) for cell, sizes in tables.items()}
+    texts = {}
+    for cell, sizes in tables.items():
+        topology = TOPOLOGIES[sizes["topology"]]()
+        # a new cell is drawn and extracted before it can be characterised
+        if cell not in corners.typical.cells and (topology.inputs or topology.outputs):
+            print(f"{cell}: not in the Liberty of {folder}/, so its Verilog carries no delays")
+        texts[cell] = write_verilog(cell, topology, corners)
+    return texts
 
 
 def build(cells, template):

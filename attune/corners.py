@@ -1,4 +1,5 @@
 import math
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +9,7 @@ from liberty.types import EscapedString
 DELAY_TABLES = ("cell_rise", "cell_fall")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# the five sign-off corners of the locked limits; typical gives the typ of min:typ:max
+# the five sign-off corners of the locked limits, of which typical gives the typ delays
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C", "ss_1p08V_m40C", "sf_1p08V_m40C", "ff_1p32V_m40C")
 TYPICAL = "tt_1p20V_27C"
 
@@ -115,6 +116,14 @@ def load(path):
     if library.group_name != "library":
         raise LibertyError(f"{path}: the top group is {library.group_name}, not library")
 
+    # the reader asserts where a group holds an attribute twice
+    try:
+        return _library(path, library)
+    except AssertionError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def _library(path, library):
     unit = _text(library.get("time_unit"))
     if unit not in TIME_UNITS:
         raise LibertyError(f"{path}: time_unit {unit!r} is none of {', '.join(TIME_UNITS)}")
@@ -151,7 +160,7 @@ def load(path):
 
 def _signature(library):
     arcs = [(arc.cell, arc.pin, arc.related, arc.when or "", arc.kind) + tuple(sorted(arc.tables)) for arc in library.arcs]
-    return sorted(arcs + [(cell, "", "", "") for cell in library.cells])
+    return arcs + [(cell, "", "", "") for cell in library.cells]
 
 
 def choose(paths, which):
@@ -176,10 +185,9 @@ def choose_library(libraries, which):
 
     first = libraries[0]
     for library in libraries[1:]:
-        ours, theirs = _signature(first), _signature(library)
+        ours, theirs = Counter(_signature(first)), Counter(_signature(library))
         if ours != theirs:
-            odd = sorted(set(ours) ^ set(theirs)) or [ours[0]]
-            cell, pin, related, when = odd[0][:4]
+            cell, pin, related, when = min((ours - theirs) + (theirs - ours))[:4]
             arc = f"cell {cell} arc {related} to {pin}" + (f" when {when}" if when else "") if pin else f"cell {cell}"
             raise LibertyError(f"{first.path} and {library.path}: their cells or arcs differ, for example at {arc}")
     for library in libraries:

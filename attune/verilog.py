@@ -77,12 +77,16 @@ def specify_delays(cell, topology, corners):
     typ from the typical and max from the slow corner. Where a pair has several
     timing groups (one for each when condition), typ and max take the largest
     of their entries and min the least, each edge on its own.
-    Returns None for a cell with no timing arc in any of the three libraries.
+    Returns None for a cell that none of the three libraries holds, or that
+    has no timing arc in any of them.
     """
     libraries = (corners.fast, corners.typical, corners.slow)
+    present = [cell in library.cells for library in libraries]
+    if not any(present):
+        return None
+    if not all(present):
+        raise VerilogError(f"{libraries[present.index(False)].path}: no cell {cell}, which {libraries[present.index(True)].path.name} holds")
     for library in libraries:
-        if cell not in library.cells:
-            raise VerilogError(f"{library.path}: no cell {cell}")
         for arc in library.arcs:
             if arc.cell == cell and (arc.pin not in topology.outputs or arc.related not in topology.inputs):
                 raise VerilogError(f"{library.path}: cell {cell} times {arc.related} to {arc.pin}, which is no input-output pair of topology {topology.name}")

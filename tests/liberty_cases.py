@@ -147,5 +147,11 @@ def write_corners(folder):
         (folder / f"attune_{corner}.lib").write_text(corner_text(corner))
 
 
+def inverter_only_text():
+    return liberty_text("attune_inverter_only", {"attune_inv_x1": ARCS["ss_1p08V_m40C"]["attune_inv_x1"]}, 1.08, -40)
+
+
 if __name__ == "__main__":
-    write_corners(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent / "cases" / "liberty")
+    cases = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent / "cases")
+    write_corners(cases / "liberty")
+    (cases / "liberty_inverter_only.lib").write_text(inverter_only_text())

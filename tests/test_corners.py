@@ -1,11 +1,13 @@
+import tomllib
 from itertools import permutations
 from pathlib import Path
 
 import pytest
 
 from attune.corners import CORNERS, LibertyError, choose, liberty_path, load
-from liberty_cases import corner_text, liberty_text
+from liberty_cases import corner_text, inverter_only_text, liberty_text
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = CASES / "liberty"
 
@@ -27,6 +29,19 @@ def xor2(rise, fall):
 def test_committed_cases_are_current():
     for corner in CORNERS:
         assert liberty_path(LIBERTY, corner).read_text() == corner_text(corner), corner
+    assert (CASES / "liberty_inverter_only.lib").read_text() == inverter_only_text()
+
+
+def test_corners_follow_the_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "attune.limits.toml").read_text())
+    assert sorted(CORNERS) == sorted(corner["name"] for corner in limits["corner"])
+
+
+def test_arc_given_twice_is_refused(tmp_path):
+    first = write(tmp_path, "first", inverter(0.5, 0.3))
+    second = write(tmp_path, "second", {"attune_inv_x1": [("A", "Y", None, "negative_unate", 0.5, 0.3)] * 2})
+    with pytest.raises(LibertyError, match="their cells or arcs differ, for example at cell attune_inv_x1 arc A to Y"):
+        choose([first, second], "slow")
 
 
 def test_load_reads_every_arc():
@@ -171,6 +186,13 @@ def test_short_row(tmp_path):
     path = tmp_path / "attune_short.lib"
     path.write_text(liberty_text("attune_short", inverter(0.031, 0.027)).replace('"0.0093, ', '"', 1))
     with pytest.raises(LibertyError, match="attune_short.lib: .* cell_rise: values are 5 by 4 and 5 by 5, index_1 and index_2 give 5 by 5"):
+        load(path)
+
+
+def test_attribute_twice(tmp_path):
+    path = tmp_path / "attune_twice.lib"
+    path.write_text(liberty_text("attune_twice", xor2(0.5, 0.3)).replace('when : "!B";', 'when : "!B";\n        when : "B";'))
+    with pytest.raises(LibertyError, match="attune_twice.lib: Expected to find exactly one attribute with name 'when'"):
         load(path)
 
 

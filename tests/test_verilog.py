@@ -145,7 +145,8 @@ def test_simulation(tmp_path, cell):
     assert result.stdout.splitlines() == expected
 
 
-LIBERTY = Path(__file__).resolve().parent / "cases" / "liberty"
+CASES = Path(__file__).resolve().parent / "cases"
+LIBERTY = CASES / "liberty"
 
 # A to Y of the XOR2 in the committed cases: min from ff -40 C, typ from tt 27 C and
 # max from ss -40 C, each the middle entry (0.1 ns input transition, 0.01 pF load) of
@@ -214,12 +215,21 @@ def test_cell_missing_from_one_corner(tmp_path):
         timing_corners(tmp_path / "lib")
 
 
-def test_cell_missing_from_every_corner(tmp_path):
-    shutil.copytree(LIBERTY, tmp_path / "lib")
-    for path in (tmp_path / "lib").iterdir():
+def test_cell_missing_from_every_corner(project, capsys):
+    shutil.copytree(LIBERTY, project / "lib")
+    for path in (project / "lib").iterdir():
         path.write_text(path.read_text().replace("cell (attune_srpl_in_x1)", "cell (attune_srpl_in_x2)"))
-    with pytest.raises(VerilogError, match="attune_ff_1p32V_m40C.lib: no cell attune_srpl_in_x1"):
-        write_verilog("attune_srpl_in_x1", srpl_in(), timing_corners(tmp_path / "lib"))
+    assert cli.main(["verilog", "attune_srpl_in_x1", "attune_inv_x1"]) == 0
+    assert "attune_srpl_in_x1: not in the Liberty of lib/, so its Verilog carries no delays" in capsys.readouterr().out
+    assert (project / "verilog" / "attune_srpl_in_x1.v").read_text() == write_verilog("attune_srpl_in_x1", srpl_in())
+    assert "specify" in (project / "verilog" / "attune_inv_x1.v").read_text()
+
+
+def test_cell_missing_from_one_of_three():
+    # the corner choice refuses libraries whose cells differ, so this set is put together directly
+    corners = Corners(load(liberty_path(LIBERTY, "ff_1p32V_m40C")), load(liberty_path(LIBERTY, "tt_1p20V_27C")), load(CASES / "liberty_inverter_only.lib"))
+    with pytest.raises(VerilogError, match="liberty_inverter_only.lib: no cell attune_srpl_xor2_x1, which attune_ff_1p32V_m40C.lib holds"):
+        write_verilog("attune_srpl_xor2_x1", srpl_xor2(), corners)
 
 
 def test_arc_missing_from_one_corner(tmp_path):
