@@ -14,7 +14,8 @@ from itertools import product
 from pathlib import Path
 
 from attune import liberty
-from attune.bench import ROOT, BenchError, kit_header, read_table, spec
+from attune.corners import LibertyError as ReadError, choose
+from attune.bench import BENCHES, ROOT, BenchError, kit_header, read_table, spec
 from attune.tables import KIT, TableError, load_sizes, write_atomic
 from attune.topology import TOPOLOGIES, size_keys
 from attune.verilog import EXPRESSIONS
@@ -47,6 +48,9 @@ RAIL_SHARE = 0.1
 # leakage is the mean supply current over the last LEAK_WINDOW_NS of a static run
 LEAK_STOP_NS = 4.0
 LEAK_WINDOW_NS = 1.0
+
+# the driven truth bench of each SRPL cell, run once a corner with max_capacitance on the tested outputs
+TRUTH_OF = {"attune_srpl_fa_x1": "fa_truth", "attune_srpl_xor2_x1": "xor2_truth"}
 
 NGSPICE_FAULT = re.compile(r"\berror\b|aborted|timestep too small|could not find", re.IGNORECASE)
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -372,10 +376,11 @@ def kit_init():
 def simulate(run, ngspice, init):
     folder = run.folder
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("result.json", "char.txt"):
+    for stale in ("result.json", "char.txt", f"{TRUTH_OF.get(run.cell.name)}.txt"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "run.sp").write_text(run.deck)
-    shutil.copyfile(run.netlist, folder / f"{run.cell.name}.spice")
+    for path in (run.netlists if run.kind == "truth" else (run.netlist,)):
+        shutil.copyfile(path, folder / path.name)
     shutil.copyfile(init, folder / ".spiceinit")
     log_path = folder / "ngspice.log"
     env = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
@@ -441,10 +446,54 @@ def run_all(runs, jobs, ngspice="ngspice", echo=print):
     return results
 
 
+# the truth bench at max_capacitance
+
+@dataclass(frozen=True)
+class TruthRun:
+    cell: Cell
+    corner: Corner
+    folder: Path
+    deck: str
+    netlists: tuple
+    inputs: str
+    kind: str = "truth"
+    arc: Arc = None
+
+    @property
+    def label(self):
+        return f"{self.cell.name} {self.corner.name} {TRUTH_OF[self.cell.name]} at {LOADS_PF[-1] * 1000:g} fF"
+
+    @property
+    def bench(self):
+        return BENCHES[TRUTH_OF[self.cell.name]]()
+
+
+def truth_run(cell, corner, extracted, runs, init_text):
+    bench = BENCHES[TRUTH_OF[cell.name]]()
+    title, body = bench.deck().split("\n", 1)
+    nets = [net for variant in bench.variants for instance, _, net in bench.pins(variant) if instance.role == "test"]
+    loads = "".join(f"cmax_{net} {net} 0 {LOADS_PF[-1]}p\n" for net in nets)
+    if "\n.tran " not in body:
+        raise CharError(f"{cell.name}: the {bench.name} deck has no .tran line")
+    body = body.replace("\n.tran ", "\n" + loads + ".tran ", 1)
+    used = sorted({instance.cell for group in bench.instances.values() for instance in group})
+    netlists = tuple(netlist_of(load_cell(name) if name != cell.name else cell, corner.name, extracted) for name in used)
+    deck = (f"{bench.name} bench of {cell.name} with {LOADS_PF[-1] * 1000:g} fF on its outputs, {corner.name}, "
+            "written by python -m attune.char\n" + kit_header(corner.process, corner.temp, corner.vdd)
+            + "".join(f".include {path.name}\n" for path in netlists) + body)
+    digest = hashlib.sha256((deck + init_text).encode())
+    for path in netlists:
+        digest.update(path.read_bytes())
+    folder = Path(runs) / corner.name / cell.name / "truth_max_load"
+    return TruthRun(cell, corner, folder, deck, netlists, digest.hexdigest())
+
+
 # measurement
 
 def table_of(run):
     try:
+        if run.kind == "truth":
+            return read_table(run.folder / f"{run.bench.name}.txt", run.bench.stop)
         return read_table(run.folder / "char.txt", LEAK_STOP_NS if run.kind == "leakage" else stop_ns())
     except BenchError as error:
         raise CharError(f"{run.label}: {error}") from None
@@ -458,6 +507,11 @@ def charge(table, name, begin_ns, end_ns):
 def measure(run):
     table = table_of(run)
     vdd = run.corner.vdd
+    if run.kind == "truth":
+        try:
+            return {"mismatches": run.bench.figures(table)["mismatches"]}
+        except BenchError as error:
+            raise CharError(f"{run.label}: {error}") from None
     if run.kind == "leakage":
         leakage = []
         for index, _ in enumerate(run.cell.states()):
@@ -510,9 +564,17 @@ def transition(table, run, name, rising, begin, end, middle, vdd):
 # tables of a cell
 
 def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspice="ngspice", echo=print):
-    runs = plan(cells, corner, extracted, runs_dir, kit_init())
-    echo(f"{corner.name}: {len(runs)} ngspice runs of {len(cells)} cells on {jobs} cores")
-    results = run_all(runs, jobs, ngspice, echo)
+    init = kit_init()
+    runs = plan(cells, corner, extracted, runs_dir, init)
+    truths = [truth_run(cell, corner, extracted, runs_dir, init.read_text()) for cell in cells if cell.name in TRUTH_OF]
+    echo(f"{corner.name}: {len(runs) + len(truths)} ngspice runs of {len(cells)} cells on {jobs} cores")
+    results = run_all(truths + runs, jobs, ngspice, echo)
+    for run in truths:
+        mismatches = results[run]["figures"]["mismatches"]
+        if mismatches:
+            raise CharError(f"{run.label}: {mismatches} states differ from the switch-level model, so "
+                            f"max_capacitance cannot be {LOADS_PF[-1] * 1000:g} fF; see {run.folder}")
+        echo(f"{run.label}: no state differs")
     return [collect(cell, corner, [(run, results[run]["figures"]) for run in runs if run.cell == cell]) for cell in cells]
 
 
@@ -579,12 +641,11 @@ def main(argv=None):
             written.append(path)
             print(f"{path}: {len(tables)} cells in {time.monotonic() - started:.0f} s")
         if len(written) > 1:
-            from attune.corners import choose
             which = "fast" if args.corner == "ff" else "slow"
             chosen = Path(choose(written, which))
             write_atomic(args.out / chosen.name, chosen.read_text())
             print(f"{args.out / chosen.name}: the {which} one of {len(written)} temperatures by the largest arc delay")
-    except (CharError, liberty.LibertyError) as error:
+    except (CharError, liberty.LibertyError, ReadError) as error:
         print(f"attune char: {error}", file=sys.stderr)
         return 1
     return 0

@@ -345,6 +345,99 @@ of a femtofarad. The variants are not committed. The input cell was not
 redrawn, because its whole wiring is worth 6.9% of its delay and 1.7% of its
 skew, so no redraw can gain the 5% that a change must show.
 
+Liberty
+-------
+
+``make lib`` characterised the core set at the five sign-off corners into lib/
+(tables of five input transitions by five loads, as the README describes), and
+``signoff run signoff/attune.toml`` passed liberty and arcs on those files at
+every corner. The run took 5 min 13 s of wall time and 32.6 core-minutes on 8
+cores, about 60 s of wall time a corner, with the build and the extraction. The
+table gives the middle point of each table (120 ps input transition, 8 fF
+load), the slowest side state, rise / fall. sg13g2_xor2_1 is read from the
+kit's Liberty at its nearest point (96.6 ps, 1 fF), A to X. The kit ships no
+library at ss 1.08 V -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Adder A to S (ps)
+     - Adder CI to CO (ps)
+     - Adder CI to S (ps)
+     - XOR2 A to Y (ps)
+     - sg13g2_xor2_1 A to X (ps)
+   * - tt 1.20 V 27 C
+     - 298.1 / 373.0
+     - 146.8 / 215.7
+     - 135.6 / 185.2
+     - 136.2 / 185.9
+     - 108.7 / 116.6
+   * - ss 1.08 V 125 C
+     - 453.5 / 579.6
+     - 200.1 / 321.6
+     - 181.4 / 270.1
+     - 182.5 / 273.2
+     - 152.8 / 167.6
+   * - ss 1.08 V -40 C
+     - 483.2 / 621.4
+     - 204.0 / 346.5
+     - 185.4 / 288.4
+     - 184.7 / 290.4
+     -
+
+Every arc is slower at ss -40 C than at ss 125 C, so the corner choice takes
+ss -40 C as the slow corner, as the design review found (row 25). The cascade
+bench gives 523.5 ps at tt for two stages of CI to S, about 262 ps a stage,
+against 135.6 / 185.2 ps in the table. In the cascade each sum drives CI of the
+next adder and A of a side adder, about 28 fF of pass inputs whose charge also
+flips their latches, and the edge that reaches CI is slower than 120 ps, so the
+two figures do not measure the same load. Block timing will bound that gap with
+the path bench.
+
+Pass-input capacitance, the charge over a full transition divided by VDD, with
+50 fF on every output and a 50 ps input transition (fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Adder A / A_N
+     - Adder B / B_N
+     - Adder CI / CI_N
+     - XOR2 A / A_N
+     - XOR2 B / B_N
+     - Input cell A
+   * - tt 1.20 V 27 C
+     - 11.04 / 12.39
+     - 11.50 / 11.21
+     - 17.11 / 16.89
+     - 6.27 / 6.25
+     - 1.75 / 1.70
+     - 6.00
+   * - ss 1.08 V 125 C
+     - 10.33 / 11.60
+     - 10.73 / 10.45
+     - 15.69 / 15.48
+     - 5.66 / 5.64
+     - 1.71 / 1.66
+     - 5.91
+   * - ss 1.08 V -40 C
+     - 10.14 / 11.44
+     - 10.52 / 10.24
+     - 15.54 / 15.32
+     - 5.59 / 5.57
+     - 1.72 / 1.67
+     - 5.88
+
+The charge grows with the input transition, because a pass input sinks current
+while it overcomes the latch. The XOR2's A drew 4.2 fF of charge over VDD at a
+20 ps edge and 32.6 fF at 700 ps, at tt. A single figure therefore holds only
+near the 50 ps at which it was taken. Each corner also runs the driven truth
+benches of the adder and XOR2 with 50 fF, the max_capacitance of every SRPL
+output, on each output of the tested cells. No state differed from the
+switch-level model at any of the five corners.
+
 Cross-checks
 ------------
 

@@ -182,3 +182,58 @@ def test_inverter_at_tt(tmp_path):
     assert all(row[j] < row[j + 1] for row in rise for j in range(len(row) - 1))
     assert all(rise[i][4] < rise[i + 1][4] for i in range(len(rise) - 1))
     assert 1e-15 < tables.capacitance[("A", "rise")] < 5e-15
+
+
+def test_liberty_reads_back(tmp_path):
+    # the written library, read by liberty-parser, holds the measured tables at their points
+    from attune.corners import load
+    cell = load_cell("attune_srpl_xor2_x1")
+    measured = []
+    for arc in arcs(cell):
+        scale = 1 + 0.1 * len(measured)
+        measured.append((FakeRun(arc), figures(0.2 * scale, 1e-15)))
+    for run, values in measured:
+        for entry in values["points"].values():
+            for edge in entry.values():
+                edge["outputs"] = {output: dict(edge["outputs"]["Y"], rising=(edge is entry["rise"]) == (sense == "positive_unate"))
+                                   for output, sense in run.arc.senses}
+                edge["charge_c"] = {run.arc.pin: 1e-15, cell.complement(run.arc.pin): -1e-15}
+    tables = collect(cell, TT, measured)
+    tables.leakage = [(state, 1e-10) for state in cell.states()]
+    path = tmp_path / "attune_tt_1p20V_27C.lib"
+    liberty.write(path, TT, [tables], {"attune_srpl_xor2_x1": 19.3536})
+    library = load(path)
+    assert library.name == "attune_tt_1p20V_27C" and library.cells == ("attune_srpl_xor2_x1",)
+    # each output has a positive and a negative group from A and from B, each with its side state
+    found = {(arc.pin, arc.related, arc.sense, arc.when) for arc in library.arcs}
+    assert ("Y", "A", "positive_unate", "!B&B_N") in found and ("Y", "A", "negative_unate", "B&!B_N") in found
+    assert len(found) == 8
+    first = [arc for arc in library.arcs if (arc.pin, arc.related, arc.when) == ("Y", "A", "!B&B_N")][0]
+    group = tables.groups[("A", "Y", "positive_unate")]
+    assert first.tables["cell_rise"].at(2, 2) == pytest.approx(group["tables"]["cell_rise"][2][2], rel=1e-5)
+    assert first.tables["cell_rise"].slews == char.SLEWS_NS and first.tables["cell_rise"].loads == char.LOADS_PF
+
+
+def test_truth_bench_at_max_capacitance(tmp_path, monkeypatch):
+    # the largest load goes on every output of the tested adders only, and a state that differs fails the corner
+    folder = schematic_folder(tmp_path, "attune_srpl_fa_x1")
+    schematic_folder(tmp_path, "attune_srpl_in_x1")
+    cell = load_cell("attune_srpl_fa_x1")
+    run = char.truth_run(cell, TT, folder, tmp_path / "runs", "")
+    loads = [line for line in run.deck.splitlines() if line.startswith("cmax_")]
+    assert sorted(loads) == sorted(f"cmax_{variant}_{out} {variant}_{out} 0 0.05p" for variant in ("adder", "input")
+                                   for out in ("s", "s_n", "co", "co_n"))
+    assert run.deck.index("cmax_") < run.deck.index("\n.tran ")
+
+    def fake_run_all(runs, jobs, ngspice, echo):
+        results = {}
+        for each in runs:
+            if each.kind == "truth":
+                results[each] = {"figures": {"mismatches": 2}, "cpu_s": 0.0, "kept": False}
+            else:
+                results[each] = {"figures": figures(0.1, 1e-15), "cpu_s": 0.0, "kept": False}
+        return results
+
+    monkeypatch.setattr(char, "run_all", fake_run_all)
+    with pytest.raises(CharError, match="attune_srpl_fa_x1 tt_1p20V_27C fa_truth at 50 fF: 2 states differ"):
+        char.characterise([cell], TT, 1, folder, tmp_path / "runs", echo=lambda text: None)

@@ -1,4 +1,4 @@
-// written by attune build from topology inv
+// written by attune verilog from topology inv and the Liberty of attune_ff_1p32V_m40C, attune_tt_1p20V_27C, attune_ss_1p08V_m40C (min:typ:max)
 `timescale 1ns/1ps
 `celldefine
 module attune_inv_x1 (Y, A);
@@ -6,5 +6,9 @@ module attune_inv_x1 (Y, A);
     input A;
 
     assign Y = ~A;
+
+    specify
+        (A => Y) = (0.070928:0.094474:0.127123, 0.06815:0.088196:0.120128);
+    endspecify
 endmodule
 `endcelldefine
