@@ -69,9 +69,11 @@ it until then.
      - At most 200 core-minutes in the budget lines of finding 28, 5 by 5
        tables filled by one transient each, a 10 ps maximum step, and the run
        timed on two cores.
-     - The CI run prints the wall and CPU time of each stage, and each review
-       times it on two cores. The full load arrives with build step 13
-       (pending rows release1:corners:all and release1:block:every_cell).
+     - The CI run prints the wall and CPU time of each stage, its ``lib``
+       stage among them, and each review times it on two cores. The
+       characteriser fills each 5 by 5 table with one transient and a 4 ps
+       largest step. The full load arrives with build step 13 (pending rows
+       release1:corners:all and release1:block:every_cell).
    * - 5
      - Committed Liberty for every corner
      - ``make allcorners`` writes nine corners into lib/ while CI builds four,
@@ -79,9 +81,9 @@ it until then.
      - high
      - lib/ holds the sign-off corners only. The other corners stay in
        build/lib, with a short committed table of their figures.
-     - The five sign-off corners of the locked limits and the rebuilt check
-       of ``signoff`` on lib/ (build step 4, pending row attune:liberty). The
-       other corners come with build step 13 (pending row
+     - lib/ holds the five sign-off corners of the locked limits, written by
+       ``make lib``, and the rebuilt check of ``signoff`` compares it with
+       build/lib. The other corners come with build step 13 (pending row
        release1:corners:all).
    * - 6
      - Slice routed before fill exists
@@ -115,10 +117,13 @@ it until then.
      - SRPL outputs carry max_capacitance, and pass input capacitance is taken
        at that load, as stated in the Liberty header and datasheet. Buffered
        outputs also keep the output load away from the pass inputs.
-     - max_capacitance and the pass input capacitance in the Liberty (build
-       step 4, pending rows attune:liberty and attune:arcs), and the
-       pass-input bench of attune_srpl_in_x1 driving attune_srpl_xor2_x1
-       against OpenSTA (build step 9, not yet named in the pending list).
+     - max_capacitance (50 fF) on every SRPL output, at which each corner's
+       characterisation runs the driven truth benches of the adder and XOR2
+       (test_truth_bench_at_max_capacitance in tests/test_char.py), and the
+       pass input capacitance in the Liberty at that load, which the arcs
+       check of ``signoff`` compares with its own runs. The pass-input bench
+       of attune_srpl_in_x1 driving attune_srpl_xor2_x1 against OpenSTA
+       comes with build step 9 (not yet named in the pending list).
    * - 9
      - pick trusts the sweep
      - A sweep with ``--temps 27,125`` leaves nothing to require at -40 C,
@@ -147,10 +152,9 @@ it until then.
      - medium
      - verilog/ is written after characterisation with min:typ:max delays
        from the fast, typical and slow Liberty, and is listed as rebuilt.
-     - The Verilog delays from the Liberty, whose table entries are tested
-       in tests/test_verilog.py, and the rebuilt check on verilog/ (build
-       step 4, pending row attune:liberty). Until lib/ is committed,
-       verilog/ holds behaviour without delays.
+     - The Verilog delays, written by ``attune verilog core`` and by the
+       build from the committed lib/, whose table entries are tested in
+       tests/test_verilog.py, and the rebuilt check on verilog/.
    * - 12
      - Final build step too large
      - Twelve cells, the flip-flop benches, the full block and every corner,
@@ -337,10 +341,9 @@ it until then.
        name their four corners with that reason. The corner-choice test
        test_measured_ss_corners (tests/test_corners.py) chooses ss -40 C as
        the slow corner from these values in both orders, and the fault
-       liberty_corner_swap is planted against it (pending row
-       release1:fault:liberty_corner_swap until ``signoff`` runs it). The
-       corner's Liberty comes with build step 4 (pending row
-       attune:liberty).
+       liberty_corner_swap, planted against it, is caught by the faults
+       check of ``signoff``. The corner's Liberty is in lib/, and the
+       Verilog takes its max delays from it.
    * - 26
      - CI sweep has no budget line
      - The driven truth bench takes 78 s with 20 ns states against 30.5 s

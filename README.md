@@ -43,7 +43,9 @@ The adder is drawn as its A ^ B latch and ring, the two carry pass islands, the 
 
 `attune char core --corner ss --temp 125` (or `python -m attune.char`) characterises every cell of the core set on the netlist that `signoff extract signoff/attune.toml` wrote, with the kit's models at that process, the supply of spec.toml and that temperature, and writes build/lib/attune_ss_1p08V_125C.lib. Without `--temp` it runs every temperature of spec.toml and writes the slowest one (the fastest for ff), chosen by the largest arc delay of the library. `make lib` runs the five sign-off corners of the locked limits (tt 1.20 V 27 C, ss 1.08 V 125 C, ss 1.08 V -40 C, sf 1.08 V -40 C, ff 1.32 V -40 C), and lib/ holds those five files. Runs are kept under build/char by the hash of their deck and netlist, so an interrupted run loses only its unfinished simulations.
 
-Each table has five input transitions (20, 50, 120, 300 and 700 ps, 20% to 80%) by five output loads (1, 3, 8, 20 and 50 fF). One ngspice run holds one instance of the cell for every point of a table, with a straight input ramp, a 5 ps print step and a 10 ps largest step. A dual-rail pair switches together, and every other input is held at each of its legal states in turn. Each delay and transition is that of the slowest state that the arc's `when` allows, and the energy of an input edge, less leakage and the charge of rising loads, is shared evenly among the outputs that switch. A pass input's capacitance is the charge that it draws over a full transition divided by VDD, with the largest load on every output and an input transition of 50 ps; a slower edge adds the current that the input sinks while it overcomes the latch. Leakage is given for every legal input state. A run that ngspice does not finish, or an output that does not end within 10% of VDD of its rail, fails with the cell, corner and file named, and no Liberty is written.
+Each table has five input transitions (20, 50, 120, 300 and 700 ps, 20% to 80%) by five output loads (1, 3, 8, 20 and 50 fF). One ngspice run holds one instance of the cell for every point of a table, with a straight input ramp, a 5 ps print step and a 10 ps largest step. A dual-rail pair switches together, and every other input is held at each of its legal states in turn. Each delay and transition is that of the slowest state that the arc's `when` allows, and the energy of an input edge, less leakage and the charge of rising loads, is shared evenly among the outputs that switch. A pass input's capacitance is the charge that it draws over a full transition divided by VDD, with the largest load on every output and an input transition of 50 ps; a slower edge adds the current that the input sinks while it overcomes the latch. Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
+
+`attune verilog core` writes verilog/CELL.v from lib/, with min:typ:max delays from the fast, typical and slow Liberty, the fast and slow corner chosen by the largest arc delay of each library (ff -40 C and ss -40 C now). Each delay is the middle entry of its cell_rise or cell_fall table, the largest of its `when` groups for typ and max and the least for min. `make` writes the same text into build/verilog from the committed lib/. A run that ngspice does not finish, or an output that does not end within 10% of VDD of its rail, fails with the cell, corner and file named, and no Liberty is written.
 
 ## Template
 
