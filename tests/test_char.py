@@ -237,3 +237,24 @@ def test_truth_bench_at_max_capacitance(tmp_path, monkeypatch):
     monkeypatch.setattr(char, "run_all", fake_run_all)
     with pytest.raises(CharError, match="attune_srpl_fa_x1 tt_1p20V_27C fa_truth at 50 fF: 2 states differ"):
         char.characterise([cell], TT, 1, folder, tmp_path / "runs", echo=lambda text: None)
+
+
+@pytest.mark.parametrize("process, slowest, expected", [
+    ("ss", -40, "attune_ss_1p08V_m40C.lib"),
+    ("ss", 125, "attune_ss_1p08V_125C.lib"),
+    ("ff", 125, "attune_ff_1p32V_m40C.lib"),
+])
+def test_every_temperature_writes_the_chosen_one(tmp_path, monkeypatch, process, slowest, expected):
+    # without --temp, every temperature is characterised and only the slowest (the fastest for ff) reaches --out
+    def fake(cells, each, jobs, extracted, runs):
+        delay = 0.3 if each.temp == slowest else 0.2 + 0.001 * each.temp / 125
+        run = FakeRun(Arc("A", (), (("Y", "negative_unate"),)))
+        tables = collect(cells[0], each, [(run, figures(delay, 1e-15))])
+        tables.leakage = [({"A": 0}, 1e-11), ({"A": 1}, 1e-11)]
+        return [tables]
+
+    monkeypatch.setattr(char, "characterise", fake)
+    out = tmp_path / "lib"
+    assert main(["attune_inv_x1", "--corner", process, "--out", str(out), "--runs", str(tmp_path / "runs")]) == 0
+    assert [path.name for path in out.iterdir()] == [expected]
+    assert len(list((tmp_path / "runs" / "lib").glob("*.lib"))) == 3
