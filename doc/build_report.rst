@@ -333,7 +333,7 @@ about 9 um, and H_N reaches the sum ring on a lane that couples to CL_N (0.75
 fF) and SL (0.44 fF). Moving the carry latch next to its pass islands needs
 six Metal2 lanes over one latch, where the row holds five with their vias.
 
-The XOR2 was reviewed the same way, and no variant was kept. Each variant was
+Four variants of the XOR2 were drawn and measured, and none was kept. Each was
 built, extracted and run with ``python -m attune.wiring attune_srpl_xor2_x1``
 at tt 27 C, against 299.7 ps and 42.49 fJ as drawn. Joining L's two ring ends
 on Metal1 under the ring gave 303.4 ps, a shorter L_N route 300.9 ps, L on
