@@ -38,8 +38,12 @@ lib-install:
 		ls build/lib/attune_$${corner%/*}_*V_$$(echo $${corner#*/} | tr - m)C.lib || exit 1; \
 	done | xargs -I{} cp {} lib/
 
+# the four-bit carry-save slice, placed and routed into build/block
+block: all
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.block
+
 wiring: all
 	signoff extract signoff/attune.toml
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all views test wiring lib lib-install
+.PHONY: all views test wiring lib lib-install block

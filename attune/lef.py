@@ -135,6 +135,10 @@ def _write(gds_path, cell, site, directions):
         if not (port_metal2[first] & port_metal2[second]).is_empty():
             raise LefError(f"Metal2 joins pins {first} and {second}")
 
+    # the cuts are given too, so that the router keeps V1.b to them and lands no second via on one
+    via1 = _region(layout, top, VIA1)
+    port_via1 = {name: via1.overlapping(port_metal2[name]) for name in ports}
+
     lines = [
         f"# written by attune build from {cell} in {Path(gds_path).name}",
         f"MACRO {cell}",
@@ -155,6 +159,7 @@ def _write(gds_path, cell, site, directions):
         lines += [f"  PIN {name}", *header, "    PORT", "      LAYER Metal1 ;"]
         lines += _rects(ports[name], dbu, " " * 8)
         if not port_metal2[name].is_empty():
+            lines += ["      LAYER Via1 ;", *_rects(port_via1[name], dbu, " " * 8)]
             lines += ["      LAYER Metal2 ;", *_rects(port_metal2[name], dbu, " " * 8)]
         lines += ["    END", f"  END {name}"]
 
@@ -165,7 +170,11 @@ def _write(gds_path, cell, site, directions):
     pin_metal2 = db.Region()
     for region in port_metal2.values():
         pin_metal2 += region
-    obstructions = [("Metal1", metal1.not_interacting(pin_shapes)), ("Metal2", metal2 - pin_metal2)]
+    pin_via1 = db.Region()
+    for region in port_via1.values():
+        pin_via1 += region
+    obstructions = [("Metal1", metal1.not_interacting(pin_shapes)), ("Via1", via1 - pin_via1),
+                    ("Metal2", metal2 - pin_metal2)]
     if any(not region.is_empty() for _, region in obstructions):
         lines.append("  OBS")
         for layer, region in obstructions:

@@ -438,6 +438,60 @@ benches of the adder and XOR2 with 50 fF, the max_capacitance of every SRPL
 output, on each output of the tested cells. No state differed from the
 switch-level model at any of the five corners.
 
+Block
+-----
+
+``make block`` places and routes the four-bit carry-save slice of block/csa4.v
+(written by ``python block/csa4.py``) in OpenROAD with block/flow.tcl, and
+block/def2gds.py merges the cells' GDS into the routed DEF. Per bit, input
+cells bring in the partial product bit, the incoming sum and the incoming
+carry, XOR2 applies the Booth negate (one input cell for all four bits), the
+adder adds the three, and two inverters drive the single-rail sum and carry
+from S_N and CO_N. The rows are of attune_site with the tracks of
+template.toml, attune_tap stands at each row end and at most 30 um apart (LU.a
+allows 20 um from any P+ Activ in NWell to a tie) and fills every gap, and the
+Metal1 rails reach a Metal4 and Metal5 ring at their ends, so that no supply
+via lands on a cell. Signals route on Metal2 to Metal5. The run on the
+committed cells gave the figures below, and ``signoff run`` passed routed on
+its GDS: the block uses every row cell as drawn, and its DRC and LVS are clean
+(296 devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 43.41 um x 43.41 um
+   * - Core
+     - 35.04 um x 30.24 um, 9 rows
+   * - Logic cells
+     - 29 (13 input cells, 4 XOR2, 4 adders, 8 inverters), 564.5 um2
+   * - Utilisation, logic over core
+     - 53.3%
+   * - attune_tap
+     - 307
+   * - Signal wire
+     - 621 um
+   * - Router violations
+     - 0
+   * - OpenROAD, whole flow
+     - 9 s of wall time and of CPU on one thread
+
+.. image:: csa4.png
+   :width: 500
+
+The picture is drawn by ``python block/png.py build/block/csa4.gds
+doc/csa4.png --width 500`` from that run. Metal1 is blue, Metal2 yellow,
+Metal3 cyan and Metal4 orange.
+
+The first routed run had no violation from the router, but the kit's DRC found
+four Via1 errors inside the adders. The router had put a via on a pin's Metal1
+over the adder's own Via1 (V1.a, M2.c1) and 0.05 um beside another (V1.b),
+because the LEF gave the router no cuts. The LEF writer now puts each pin
+net's Via1 into its port and every other Via1 into OBS, tests/test_lef.py has
+the case, and the pin-access test passes on every cell as before.
+
 Cross-checks
 ------------
 

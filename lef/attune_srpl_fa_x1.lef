@@ -12,6 +12,9 @@ MACRO attune_srpl_fa_x1
     PORT
       LAYER Metal1 ;
         RECT 2.300 0.340 2.680 0.775 ;
+      LAYER Via1 ;
+        RECT 2.335 0.535 2.525 0.725 ;
+        RECT 5.305 0.535 5.495 0.725 ;
       LAYER Metal2 ;
         RECT 2.330 0.485 2.530 0.530 ;
         RECT 5.300 0.485 5.500 0.530 ;
@@ -27,6 +30,9 @@ MACRO attune_srpl_fa_x1
       LAYER Metal1 ;
         RECT 7.030 1.150 7.250 1.780 ;
         RECT 7.005 1.780 7.250 2.070 ;
+      LAYER Via1 ;
+        RECT 4.165 1.830 4.355 2.020 ;
+        RECT 7.015 1.830 7.205 2.020 ;
       LAYER Metal2 ;
         RECT 4.160 1.780 4.360 1.825 ;
         RECT 7.010 1.780 7.210 1.825 ;
@@ -59,6 +65,9 @@ MACRO attune_srpl_fa_x1
         RECT 11.565 0.405 11.775 0.695 ;
         RECT 11.590 0.695 11.750 1.000 ;
         RECT 11.510 1.000 11.830 1.360 ;
+      LAYER Via1 ;
+        RECT 6.445 0.455 6.635 0.645 ;
+        RECT 11.575 0.455 11.765 0.645 ;
       LAYER Metal2 ;
         RECT 6.440 0.405 6.640 0.450 ;
         RECT 11.570 0.405 11.770 0.450 ;
@@ -75,6 +84,9 @@ MACRO attune_srpl_fa_x1
         RECT 10.425 0.905 10.635 1.000 ;
         RECT 10.425 1.000 10.810 1.195 ;
         RECT 10.450 1.195 10.810 1.360 ;
+      LAYER Via1 ;
+        RECT 8.155 0.955 8.345 1.145 ;
+        RECT 10.435 0.955 10.625 1.145 ;
       LAYER Metal2 ;
         RECT 8.150 0.905 8.350 0.950 ;
         RECT 10.430 0.905 10.630 0.950 ;
@@ -195,6 +207,21 @@ MACRO attune_srpl_fa_x1
       RECT 12.730 1.150 12.890 2.400 ;
       RECT 10.410 2.400 12.890 2.560 ;
       RECT 10.410 2.560 10.570 2.610 ;
+    LAYER Via1 ;
+      RECT 9.865 1.505 10.055 1.695 ;
+      RECT 12.145 1.505 12.335 1.695 ;
+      RECT 8.155 1.965 8.345 2.155 ;
+      RECT 11.575 1.965 11.765 2.155 ;
+      RECT 1.315 2.285 1.505 2.475 ;
+      RECT 3.595 2.285 3.785 2.475 ;
+      RECT 5.305 2.285 5.495 2.475 ;
+      RECT 7.585 2.420 7.775 2.610 ;
+      RECT 15.565 2.420 15.755 2.610 ;
+      RECT 0.745 2.740 0.935 2.930 ;
+      RECT 2.455 2.740 2.645 2.930 ;
+      RECT 4.735 2.740 4.925 2.930 ;
+      RECT 5.875 2.785 6.065 2.975 ;
+      RECT 16.135 2.785 16.325 2.975 ;
     LAYER Metal2 ;
       RECT 9.860 1.455 10.060 1.500 ;
       RECT 12.140 1.455 12.340 1.500 ;

@@ -14,6 +14,9 @@ MACRO attune_srpl_in_x1
         RECT 0.680 1.150 0.920 1.595 ;
         RECT 0.680 1.595 0.945 1.885 ;
         RECT 0.680 1.885 0.920 2.405 ;
+      LAYER Via1 ;
+        RECT 0.745 1.645 0.935 1.835 ;
+        RECT 2.455 1.645 2.645 1.835 ;
       LAYER Metal2 ;
         RECT 0.740 1.595 0.940 1.640 ;
         RECT 2.450 1.595 2.650 1.640 ;
@@ -72,6 +75,10 @@ MACRO attune_srpl_in_x1
       RECT 0.190 1.885 0.350 2.405 ;
       RECT 1.900 0.340 2.200 0.600 ;
       RECT 1.900 0.600 2.060 2.405 ;
+    LAYER Via1 ;
+      RECT 1.315 0.535 1.505 0.725 ;
+      RECT 3.800 0.535 3.990 0.725 ;
+      RECT 0.175 1.645 0.365 1.835 ;
     LAYER Metal2 ;
       RECT 1.310 0.485 1.510 0.530 ;
       RECT 3.795 0.485 3.995 0.530 ;

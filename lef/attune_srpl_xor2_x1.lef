@@ -90,6 +90,9 @@ MACRO attune_srpl_xor2_x1
       RECT 4.180 1.150 4.340 2.400 ;
       RECT 1.860 2.400 4.340 2.560 ;
       RECT 1.860 2.560 2.020 2.610 ;
+    LAYER Via1 ;
+      RECT 1.315 1.505 1.505 1.695 ;
+      RECT 3.595 1.505 3.785 1.695 ;
     LAYER Metal2 ;
       RECT 1.310 1.455 1.510 1.500 ;
       RECT 3.590 1.455 3.790 1.500 ;

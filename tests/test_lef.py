@@ -224,12 +224,25 @@ def test_pin_net_metal2_is_port(tmp_path):
         "PORT",
         "LAYER Metal1 ;",
         "RECT 0.200 1.400 0.500 1.800 ;",
+        "LAYER Via1 ;",
+        "RECT 0.255 1.505 0.445 1.695 ;",
+        "RECT 0.805 1.505 0.995 1.695 ;",
+        "RECT 0.805 2.305 0.995 2.495 ;",
         "LAYER Metal2 ;",
         "RECT 0.200 1.450 1.000 1.750 ;",
         "RECT 0.700 2.250 1.100 2.550 ;",
         "END",
     ]
     assert "LAYER Metal2 ;" not in section(text, "  PIN Y", "  END Y")
+
+
+def test_cuts_are_given(tmp_path):
+    # a routed slice put a router via on and 0.05 um beside the adder's own Via1 (V1.a, V1.b), so the
+    # cuts of a pin's net go into its port and the others into OBS
+    text = write_lef(draw(tmp_path, WIDE + PIN_NET + INTERNAL_NET, WIDE_LABELS), "attune_inv_x1", directions=DIRECTIONS)
+    obstruction = [line.strip() for line in section(text, "  OBS", "  END")]
+    assert obstruction[obstruction.index("LAYER Via1 ;") + 1] == "RECT 1.505 1.005 1.695 1.195 ;"
+    assert "RECT 1.505 1.005 1.695 1.195 ;" not in section(text, "  PIN A", "  END A")
 
 
 def test_internal_metal2_is_obstruction(tmp_path):

@@ -12,6 +12,7 @@ Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a fo
     make wiring  # extracts the SRPL cells and writes the wiring report into build/wiring
     make lib     # extracts the cells and characterises them at the five sign-off corners into build/lib
     make lib-install  # copies those five Liberty files over lib/
+    make block   # places and routes the four-bit carry-save slice into build/block
 
 ## Tools
 
@@ -46,6 +47,10 @@ The adder is drawn as its A ^ B latch and ring, the two carry pass islands, the 
 Each table has five input transitions (20, 50, 120, 300 and 700 ps, 20% to 80%) by five output loads (1, 3, 8, 20 and 50 fF). One ngspice run holds one instance of the cell for every point of a table, with a straight input ramp, a 5 ps print step and a 10 ps largest step. A dual-rail pair switches together, and every other input is held at each of its legal states in turn. Each delay and transition is that of the slowest state that the arc's `when` allows, and the energy of an input edge, less leakage and the charge of rising loads, is shared evenly among the outputs that switch. A pass input's capacitance is the charge that it draws over a full transition divided by VDD, with the largest load on every output and an input transition of 50 ps; a slower edge adds the current that the input sinks while it overcomes the latch. Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
 
 `attune verilog core` writes verilog/CELL.v from lib/, with min:typ:max delays from the fast, typical and slow Liberty, the fast and slow corner chosen by the largest arc delay of each library (ff -40 C and ss -40 C now). Each delay is the middle entry of its cell_rise or cell_fall table, the largest of its `when` groups for typ and max and the least for min. `make` writes the same text into build/verilog from the committed lib/. A run that ngspice does not finish, or an output that does not end within 10% of VDD of its rail, fails with the cell, corner and file named, and no Liberty is written.
+
+## Block
+
+`make block` (`python -m attune.block`) places and routes the four-bit carry-save slice of block/csa4.v in OpenROAD with block/flow.tcl, in build/block. It reads the kit's technology LEF and lef/, builds rows of attune_site with the tracks of template.toml, places attune_tap at each row end, at most 30 um apart and in every gap, joins the Metal1 rails to a Metal4 and Metal5 ring, places the cells, routes them with the detailed router and writes csa4.odb and csa4.def. block/def2gds.py merges the cells' GDS into the DEF as csa4.gds, and build/block/report.md gives the size, utilisation, wire length and run time. A cell of the netlist without a LEF, a LEF on another site and a router that ends with violations each stop the flow with the file named. The block's DRC and LVS are the routed check of `signoff`.
 
 ## Template
 
