@@ -107,6 +107,14 @@ def tech_lef():
     return path
 
 
+def rcx_rules():
+    # the kit's extraction patterns as the flow scripts of OpenROAD ship them, read where they lie
+    path = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "IHP_rcx_patterns.rules"
+    if not path.is_file():
+        raise BlockError(f"{path}: no extraction rules for OpenRCX; set FLOW_HOME")
+    return path
+
+
 # the OpenROAD run
 
 def run_tcl(values, source):
@@ -248,7 +256,7 @@ def flow(netlist=NETLIST, lef_dir=ROOT / "lef", gds_dir=ROOT / "build" / "gds", 
         if not path.is_file():
             raise BlockError(f"{path}: no GDS of {path.stem}; run make")
     out.mkdir(parents=True, exist_ok=True)
-    for stale in ("csa4.odb", "csa4.def", "csa4.gds", "report.md"):
+    for stale in ("csa4.odb", "csa4.def", "csa4.gds", "csa4.spef", "report.md"):
         (out / stale).unlink(missing_ok=True)
 
     layers = tracks.load(ROOT / "template.toml")
@@ -257,7 +265,7 @@ def flow(netlist=NETLIST, lef_dir=ROOT / "lef", gds_dir=ROOT / "build" / "gds", 
     values = {"tech_lef": tech_lef(), "site_lef": site.resolve(), "cell_lefs": " ".join(str(path.resolve()) for path in lefs),
               "netlist": netlist, "top": top, "tracks_tcl": out / "tracks.tcl", "out": out,
               "utilisation": UTILISATION, "core_margin": CORE_MARGIN_UM, "tap_distance": TAP_DISTANCE_UM,
-              "layers": LAYERS}
+              "layers": LAYERS, "rcx_rules": rcx_rules()}
     write_atomic(out / "run.tcl", run_tcl(values, FLOW))
     log_path = out / "openroad.log"
     echo(f"openroad: placing and routing {netlist.name} in {out}")

@@ -620,7 +620,7 @@ def main(argv=None):
     parser.add_argument("--corner", required=True, help="process of spec.toml, for example ss")
     parser.add_argument("--temp", type=float, help="temperature of spec.toml in C; default: every one")
     parser.add_argument("--kit", default=KIT)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--runs", type=Path, default=RUNS)

@@ -1,5 +1,5 @@
 # attune.block sets tech_lef, site_lef, cell_lefs, netlist, top, tracks_tcl, out, utilisation,
-# core_margin, tap_distance and layers, and reads the lines that start with attune-block
+# core_margin, tap_distance, layers and rcx_rules, and reads the lines that start with attune-block
 read_lef $tech_lef
 read_lef $site_lef
 foreach lef $cell_lefs {
@@ -46,6 +46,11 @@ puts "attune-block violations $violations"
 write_db $out/$top.odb
 write_def $out/$top.def
 write_verilog $out/$top.routed.v
+
+# parasitics of the routed wires, for block timing and the path bench
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef $out/$top.spef
 
 # figures for the report; the wire length is the router's own line
 set block [ord::get_db_block]
