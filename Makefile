@@ -42,8 +42,13 @@ lib-install:
 block: all
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.block
 
+# OpenSTA at the slow corners with the path bench and its derates, on the routed slice
+timing: block
+	signoff extract signoff/attune.toml
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.timing
+
 wiring: all
 	signoff extract signoff/attune.toml
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all views test wiring lib lib-install block
+.PHONY: all views test wiring lib lib-install block timing

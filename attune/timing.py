@@ -254,3 +254,111 @@ def write_rst(path, results, derates, times, skew):
         lines += ["", skew]
     lines += ["", "Times of this run: " + ", ".join(f"{name} {value:.0f} s" for name, value in times.items()) + "."]
     write_atomic(path, "\n".join(lines) + "\n")
+
+
+def corner_of(name):
+    """The process and temperature of a sign-off corner's name, as attune.char reads spec.toml."""
+    from attune.char import CharError, corner
+
+    process, _, celsius = name.split("_")
+    try:
+        return corner(process, float(celsius[:-1].replace("m", "-")))
+    except (CharError, ValueError) as error:
+        raise TimingError(f"corner {name}: {error}") from None
+
+
+def bench_of(corner, work, skew=False, stage=None, echo=print):
+    """OpenSTA's worst path at a corner and the path bench of it: (path, report log, bench result)."""
+    from attune import pathbench
+
+    path = run_sta(corner, work / corner)
+    log = work / corner / "plain.log"
+    try:
+        points, _ = pathbench.points_from_report(log, pathbench.read_block(BLOCK / f"{TOP}.routed.v"))
+        result = pathbench.run(points, corner_of(corner), work / corner / "bench", skew=skew, stage=stage, echo=echo)
+    except pathbench.PathBenchError as error:
+        raise TimingError(f"{corner}: {error}") from None
+    edge = path.points[0].edge
+    bench = {record["instance"]: record["delay_ns"] for record in result["stages"] if record["start_edge"] == edge}
+    return path, bench, result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="attune timing", description="Time the routed slice with its path bench and derates.")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--rst", type=Path, help="also write the report as reStructuredText here, for doc/")
+    args = parser.parse_args(argv)
+    times = {}
+    try:
+        started = time.monotonic()
+        slow = slow_corners()
+        print(f"slow corners by the largest arc delay: {', '.join(slow)}")
+        results = {}
+        for index, corner in enumerate(slow + (FAST,)):
+            # the slowest corner also runs the skew study of the adder's pairs and the adder alone
+            first = index == 0
+            path, bench, result = bench_of(corner, args.out, skew=first, stage=None, echo=print)
+            if first:
+                adder = next(instance for instance, cell, _, _ in path.stages() if cell == "attune_srpl_fa_x1")
+                _, _, checked = bench_of(corner, args.out, stage=adder, echo=print)
+                result["stage"] = checked["stage"]
+            edge = path.points[0].edge
+            results[corner] = {"path": path, "ratios": ratios_of(path, bench), "bench": result,
+                               "bench_arrival_ns": result["path_ns"][edge]}
+            print(f"{corner}: OpenSTA {path.arrival_ns * 1000:.1f} ps, bench {results[corner]['bench_arrival_ns'] * 1000:.1f} ps "
+                  f"from {path.start} to {path.end}")
+        times["OpenSTA and path bench"] = time.monotonic() - started
+
+        derates = {}
+        for cell in SRPL:
+            late = [ratio for corner in slow for _, name, _, _, ratio in results[corner]["ratios"] if name == cell]
+            early = [ratio for _, name, _, _, ratio in results[FAST]["ratios"] if name == cell]
+            derates[cell] = (late_derate(late) if late else 1.0, early_derate(early) if early else 1.0)
+        check_derates(derates)
+
+        started = time.monotonic()
+        shorter = []
+        for corner in slow:
+            derated = run_sta(corner, args.out / corner, derates)
+            results[corner]["derated"] = derated
+            if derated.arrival_ns < results[corner]["bench_arrival_ns"]:
+                shorter.append(f"{corner}: derated {derated.arrival_ns * 1000:.1f} ps against the bench's "
+                               f"{results[corner]['bench_arrival_ns'] * 1000:.1f} ps")
+        times["derated OpenSTA"] = time.monotonic() - started
+        skew = skew_text(results[slow[0]]["bench"], slow[0])
+        for path in [args.out / "timing.rst"] + ([args.rst] if args.rst else []):
+            write_rst(path, results, derates, times, skew)
+        for cell, (late, early) in sorted(derates.items()):
+            print(f"{cell}: late derate {late:.3f}, early {early:.3f}")
+        if shorter:
+            raise TimingError("the derated path is shorter than the path bench: " + "; ".join(shorter))
+    except TimingError as error:
+        print(f"attune timing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def skew_text(result, corner):
+    lines = []
+    for study in result.get("skew") or []:
+        for edge, entry in study["edges"].items():
+            lines.append(f"{study['adder']}/{study['pins'][0]} and {study['pins'][1]} from {study['driver']}, start {edge}: "
+                         f"skew {entry['skew_ns'] * 1000:.1f} ps, the late rail adds {entry['late_rail_adds_ns'] * 1000:.1f} ps "
+                         f"and the rails' shape {entry['waveform_adds_ns'] * 1000:.1f} ps")
+    stage = result.get("stage")
+    text = ""
+    if lines:
+        text += (f"At {corner}, the skew at the adder's pass-input pairs that input cells drive, and what it adds to the "
+                 "adder's output against ideal ramps of the same slews centred on their own 50% times (the late rail) and "
+                 "against the recorded waveforms (the rails' shape). The input cell's own skew bench (in_skew), "
+                 "loaded by two adders, stands in the build report for comparison:\n\n" + "\n".join(f"- {line}" for line in lines) + "\n")
+    if stage:
+        for edge, entry in stage["edges"].items():
+            text += (f"\nThe stage {stage['instance']} {stage['from_pin']} to {stage['to_pin']}, start {edge}, takes "
+                     f"{entry['bench_ns'] * 1000:.1f} ps in the bench and {entry['alone_ns'] * 1000:.1f} ps simulated "
+                     "alone with the recorded input waveforms.")
+    return text.strip()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
