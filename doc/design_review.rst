@@ -216,8 +216,11 @@ it until then.
      - The path bench of the extracted input cell, XOR2 and adder with
        routed parasitics at ss 125 C, ss -40 C and sf -40 C is compared with
        OpenSTA, and block timing derates SRPL arcs by the worst ratio above 1.
-     - The path bench and its derate (build step 6), on the routed slice of
-       build step 5 (pending row attune:routed).
+     - ``make timing`` (attune/timing.py and attune/pathbench.py) on the
+       routed slice of ``make block``: the adder stage ran 1.36 to 1.40 times
+       OpenSTA's arc at the slow corners, and the late derate of 1.404 on the
+       adder keeps the derated path at or above the bench's at each
+       (doc/timing.rst). The derate tests are in tests/test_timing.py.
    * - 17
      - Required sweep leaves pick nothing
      - The unbuffered one-level adder flips at no point of ``--pratio
@@ -286,8 +289,11 @@ it until then.
      - The derate is taken per stage from the 50% crossings inside the path
        bench and applied late only. An early derate comes from ff -40 C and
        is at most 1.
-     - The path bench and its derate (build step 6), on the routed slice of
-       build step 5 (pending row attune:routed).
+     - The derate is taken per stage from the 50% crossings of the path
+       bench, and the early derate from ff -40 C is at most 1 (1.000 for every
+       cell, since the bench is slower than OpenSTA there too). The tests in
+       tests/test_timing.py refuse an early derate above 1 and give no derate
+       for a ratio just under 1.
    * - 23
      - Router cannot reach the adder's pin A
      - A four-bit slice of the extracted core set, placed in OpenROAD on rows
