@@ -217,7 +217,7 @@ it until then.
        routed parasitics at ss 125 C, ss -40 C and sf -40 C is compared with
        OpenSTA, and block timing derates SRPL arcs by the worst ratio above 1.
      - ``make timing`` (attune/timing.py and attune/pathbench.py) on the
-       routed slice of ``make block``: the adder stage ran 1.36 to 1.40 times
+       routed slice of ``make block``: the adder stage ran 1.355 to 1.404 times
        OpenSTA's arc at the slow corners, and the late derate of 1.404 on the
        adder keeps the derated path at or above the bench's at each
        (doc/timing.rst). The derate tests are in tests/test_timing.py.
