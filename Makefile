@@ -47,8 +47,16 @@ timing: block
 	signoff extract signoff/attune.toml
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.timing
 
+# the full adder's default grid, a benchmark outside CI
+sweep: all
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.sweep fa --pratio 0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125
+
+# two points for CI: the latch nMOS at half the pass width flips, at the full width it does not
+sweep-ci: all
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.sweep fa --pratio 1:1:1 --nratio 0.5:1:2 --corners tt --temps 27 --out build/sweep-ci
+
 wiring: all
 	signoff extract signoff/attune.toml
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all views test wiring lib lib-install block timing
+.PHONY: all views test wiring lib lib-install block timing sweep sweep-ci

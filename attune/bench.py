@@ -70,14 +70,19 @@ def spec(path=None):
     return tomllib.loads(Path(path or ROOT / "spec.toml").read_text())
 
 
+# folders of size tables; a sweep adds its own for the points that it draws
+SIZE_FOLDERS = [ROOT / "sizes"]
+
+
 @cache
 def topology_of(cell):
     if cell in KIT_CELLS:
         return KIT_CELLS[cell]
-    path = ROOT / "sizes" / f"{cell}.toml"
-    if not path.is_file():
-        raise BenchError(f"{path}: no size table for {cell}")
-    return TOPOLOGIES[tomllib.loads(path.read_text())["topology"]]()
+    for folder in SIZE_FOLDERS:
+        path = folder / f"{cell}.toml"
+        if path.is_file():
+            return TOPOLOGIES[tomllib.loads(path.read_text())["topology"]]()
+    raise BenchError(f"{SIZE_FOLDERS[0] / f'{cell}.toml'}: no size table for {cell}")
 
 
 def de_bruijn(symbols, order):

@@ -139,6 +139,9 @@ def main(argv=None):
     if argv[:1] == ["char"]:
         from attune import char
         return char.main(argv[1:])
+    if argv[:1] == ["sweep"]:
+        from attune import sweep
+        return sweep.main(argv[1:])
     parser = argparse.ArgumentParser(prog="attune")
     commands = parser.add_subparsers(dest="command", required=True)
     cdl = commands.add_parser("cdl", help="write cdl/CELL.cdl from topology and size table")
@@ -148,6 +151,7 @@ def main(argv=None):
     commands.add_parser("views", help="copy built views over the committed ones")
     commands.add_parser("site", help="write lef/attune_site.lef from template.toml")
     commands.add_parser("char", help="characterise cells into Liberty (attune char --help)")
+    commands.add_parser("sweep", help="sweep the latch ratios of an SRPL cell (attune sweep --help)")
     verilog = commands.add_parser("verilog", help="write verilog/CELL.v with the delays of the fast, typical and slow Liberty")
     verilog.add_argument("cells", nargs="+")
     verilog.add_argument("--lib", type=Path, default=LIBERTY, help="folder of the sign-off corners' Liberty (default lib)")

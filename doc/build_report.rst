@@ -492,6 +492,51 @@ because the LEF gave the router no cuts. The LEF writer now puts each pin
 net's Via1 into its port and every other Via1 into OBS, tests/test_lef.py has
 the case, and the pin-access test passes on every cell as before.
 
+Sweep
+-----
+
+``make sweep`` ran the default grid as typed (``attune sweep fa --pratio
+0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125``). It added sf, as
+pick requires, and ran nine processes and temperatures with 20 ns states. It
+took 2 min 12 s of wall time and 14.8 core-minutes on 8 cores, about 3.7
+core-minutes for each point that was simulated. Of the 36 points, 3 flipped at
+every corner (27 rows ok), 1 did not flip (9 rows noflip), 2 failed DRC (18
+rows) and 30 could not be drawn (270 rows error). The points with a latch
+nMOS of 0.9 um (nratio 1.5) fail Gat.d five times, because their Activ comes
+within 0.06 um of the poly bridge under the nMOS band. A latch pMOS past
+0.75 um (pratio from 1.5) or an nMOS past 0.95 um (nratio from 2.0) does not
+fit in one finger, which is all the planner draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (pratio, nratio)
+     - tt 27 C delay / energy
+     - ss 125 C
+     - sf -40 C
+   * - 0.5, 0.5 (the present adder)
+     - 523.5 ps / 128.94 fJ
+     - 853.9 ps / 102.04 fJ
+     - 712.4 ps / 106.45 fJ
+   * - 0.5, 1.0
+     - 663.9 ps / 173.99 fJ
+     - 1077.2 ps / 138.21 fJ
+     - 906.6 ps / 149.23 fJ
+   * - 1.0, 0.5
+     - 659.6 ps / 171.39 fJ
+     - 1031.2 ps / 129.72 fJ
+     - 895.4 ps / 137.94 fJ
+   * - 1.0, 1.0
+     - no flip
+     - no flip
+     - no flip
+
+The present adder's point gives the same 523.5 ps and 128.94 fJ at tt 27 C as
+the sign-off's fa_cascade row, a second run of that figure through the
+sweep's own drawing, extraction and bench. The CI sweep (``make sweep-ci``)
+runs the points 1.0, 0.5 and 1.0, 1.0, one that flips and one that does not,
+at the nine processes and temperatures.
+
 Cross-checks
 ------------
 

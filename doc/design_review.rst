@@ -329,8 +329,13 @@ it until then.
      - The planner draws the finger count of the size table, every sweep
        topology has a floorplan, and a test plans every point of the default
        grid for every topology.
-     - The planner test over the default grid for every topology, with the
-       sweep (build step 7, pending row release1:study:sweep).
+     - test_default_grid_every_point in tests/test_sweep.py plans every point
+       of the default grid for every topology. It fails for all three, and
+       stands as a listed miss (pending row release1:study:sweep), until the
+       planner draws fingers and the unbuffered and two-level adders have
+       floorplans. test_default_grid_today shows the 6 points drawn now and
+       a reason for each of the other 30, and ``attune sweep`` gives them the
+       status error with that reason.
    * - 25
      - ss at 125 C is not the slowest arc corner
      - On the extracted cells at ss and 1.08 V every arc is 7 to 8% slower at
@@ -359,10 +364,11 @@ it until then.
      - The CI sweep has a budget line of its own and holds its truth benches
        at 4 ns. The manifest records the hold, and pick refuses results with
        mixed holds. Finding 28 sets the lines again.
-     - The budget lines of finding 28. The hold in the manifest and pick's
-       refusal of mixed holds (build steps 7 and 8, pending rows
-       release1:study:sweep and release1:study:pick), and the CI run timed
-       on two cores.
+     - The budget lines of finding 28. The sweep's manifest records the hold
+       of its cascade bench (20 ns, from spec.toml, in the CI sweep too), and
+       the CI run is timed on two cores. The truth benches of the sweep and
+       pick's refusal of mixed holds come with build step 8 (pending rows
+       release1:study:sweep and release1:study:pick).
    * - 27
      - Lean adder redrawn before its pin test and after its Liberty
      - The old pin test read crossings at 0.24 + 0.48k and 0.21 + 0.42k um

@@ -1,0 +1,145 @@
+from pathlib import Path
+
+import pytest
+
+from attune import sweep
+from attune.sweep import COLUMNS, Point, SweepError, check_points, parse_range, read_manifest, read_points, sizes_of, write_points
+from attune.tables import load_sizes
+from attune.topology import size_keys
+
+ROOT = Path(__file__).resolve().parent.parent
+BASE = load_sizes(ROOT / "sizes" / "attune_srpl_fa_x1.toml", size_keys())
+
+
+def test_default_grid():
+    assert parse_range("0.5:3:6", "--pratio") == [0.5, 1.0, 1.5, 2.0, 2.5, 3.0]
+    assert parse_range("0.5:0.5:1", "--pratio") == [0.5]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.5:3:0", "the count must be at least 1"),
+    ("0.5:3", "give START:STOP:COUNT"),
+    ("a:3:6", "give START:STOP:COUNT"),
+    ("3:0.5:6", "rise from START to STOP"),
+    ("0.5:1:1", "one point needs START equal to STOP"),
+])
+def test_garbled_range(text, message):
+    with pytest.raises(SweepError, match=message):
+        parse_range(text, "--pratio")
+
+
+def test_ratio_just_under_the_minimum_width():
+    # with 0.6 um pass devices, 0.25 gives 0.15 um (the least device width) and 0.24 gives 0.145 um
+    assert sizes_of(Point("fa", "srpl_fa", 0.25, 0.5), BASE)["devices"]["latch_p"]["width"] == 0.15
+    with pytest.raises(SweepError, match="latch_p of 0.24 x 0.6 um is 0.145 um, under the minimum device width of 0.15 um"):
+        check_points([0.24], [0.5], BASE, "fa", "srpl_fa")
+
+
+def test_point_names_and_sizes():
+    point = Point("fa", "srpl_fa", 1.5, 0.5)
+    assert point.name == "attune_srpl_fa_x1_p150_n050"
+    sizes = sizes_of(point, BASE)
+    assert (sizes["devices"]["latch_p"]["width"], sizes["devices"]["latch_n"]["width"]) == (0.9, 0.3)
+    assert BASE["devices"]["latch_p"]["width"] == 0.3
+
+
+def test_points_on_each_side_of_the_finger_limit(tmp_path):
+    # 0.75 um of latch pMOS fits the band under pSD in one finger (pratio 1.25), 0.80 um does not (1.333...)
+    from attune.floorplan import plan_cell
+    from attune.plan import PlanError
+    from attune.tables import load_template
+
+    template = load_template(ROOT / "template.toml")
+    plan_cell("inside", template, sizes_of(Point("fa", "srpl_fa", 1.25, 0.5), BASE))
+    with pytest.raises(PlanError, match="pMOS width 0.8 um does not fit under pSD.i"):
+        plan_cell("outside", template, sizes_of(Point("fa", "srpl_fa", 0.8 / 0.6, 0.5), BASE))
+
+
+def row(**values):
+    base = {key: "" for key in COLUMNS} | {"point": "p", "topology": "srpl_fa", "pratio": "0.5", "nratio": "0.5",
+                                           "process": "tt", "temp": "27", "vdd": "1.2", "hold_ns": "20"}
+    return base | values
+
+
+def test_points_read_back(tmp_path):
+    rows = [row(status="ok", delay_ps="523.5", energy_fj="128.94", area_um2="59.674"),
+            row(point="q", status="noflip", energy_fj="90.1", reason="swing 0.2 of VDD"),
+            row(point="r", status="error", reason="pMOS width 0.9 um does not fit"),
+            row(point="s", status="drc", reason="3 errors"),
+            row(point="t", status="lvs", reason="nets differ")]
+    write_points(tmp_path / "points.csv", rows)
+    assert [entry["status"] for entry in read_points(tmp_path / "points.csv")] == ["ok", "noflip", "error", "drc", "lvs"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("point,status\np,ok\n", "the header is not"),
+    (",".join(COLUMNS) + "\np,srpl_fa,0.5,0.5,tt,27,1.2,20,,,,done,\n", "status 'done'"),
+    (",".join(COLUMNS) + "\np,srpl_fa,0.5,0.5,tt,27,1.2,20,,,,ok,\n", "status ok without a delay"),
+    (",".join(COLUMNS) + "\np,srpl_fa,0.5,0.5,tt,27,1.2,20,900,,,noflip,\n", "status noflip with a delay"),
+    (",".join(COLUMNS) + "\np,srpl_fa,0.5,0.5,tt,27,1.2\n", "another number of fields"),
+    (",".join(COLUMNS) + "\np,srpl_fa,half,0.5,tt,27,1.2,20,,,,error,x\n", "not a number"),
+])
+def test_garbled_points(tmp_path, text, message):
+    (tmp_path / "points.csv").write_text(text)
+    with pytest.raises(SweepError, match=f"points.csv:?[0-9]*: .*{message}"):
+        read_points(tmp_path / "points.csv")
+
+
+def test_missing_manifest(tmp_path):
+    with pytest.raises(SweepError, match="manifest.json: no manifest"):
+        read_manifest(tmp_path)
+    (tmp_path / "manifest.json").write_text('{"points": []}')
+    with pytest.raises(SweepError, match="manifest.json: no processes"):
+        read_manifest(tmp_path)
+
+
+def test_bad_command_line(capsys, tmp_path):
+    assert sweep.main(["fa", "--pratio", "0.5:3:0", "--nratio", "0.5:3:6", "--out", str(tmp_path)]) == 1
+    assert "--pratio '0.5:3:0': the count must be at least 1" in capsys.readouterr().err
+    assert sweep.main(["fa", "--pratio", "0.5:3:6", "--nratio", "0.5:3:6", "--corners", "xx", "--out", str(tmp_path)]) == 1
+    assert "--corners xx: not a process of spec.toml" in capsys.readouterr().err
+    assert not (tmp_path / "fa" / "manifest.json").exists()
+
+
+def plan_grid(topology):
+    from attune.floorplan import plan_cell
+    from attune.plan import PlanError
+    from attune.tables import load_template
+
+    template = load_template(ROOT / "template.toml")
+    grid = parse_range("0.5:3:6", "--pratio")
+    drawn, refused = [], {}
+    for point in check_points(grid, grid, BASE, "fa", topology):
+        try:
+            plan_cell(point.name, template, sizes_of(point, BASE))
+            drawn.append(point.name)
+        except PlanError as error:
+            refused[point.name] = str(error)
+    return drawn, refused
+
+
+def test_default_grid_today():
+    # every point that cannot be drawn gives its reason: a pMOS past the band or an nMOS past 0.95 um
+    drawn, refused = plan_grid("srpl_fa")
+    assert sorted(drawn) == sorted(f"attune_srpl_fa_x1_p{p}_n{n}" for p in ("050", "100") for n in ("050", "100", "150"))
+    assert len(refused) == 30 and all("does not fit" in reason for reason in refused.values())
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: finding 24, the planner draws one finger a device and has no floorplan "
+                          "for the unbuffered and two-level adders")
+@pytest.mark.parametrize("topology", ["srpl_fa", "srpl_fa_unbuffered", "srpl_fa_two_level"])
+def test_default_grid_every_point(topology):
+    drawn, refused = plan_grid(topology)
+    assert refused == {}
+
+
+def test_result_kept_for_the_same_inputs(tmp_path):
+    # a run whose result exists for the same deck, netlist and kit init is not run again; another deck is
+    run = sweep.Run("p", "tt", 27, 1.2, 20, tmp_path, "deck", tmp_path / "p.spice", "abc")
+    assert sweep.kept(run) is None
+    (tmp_path / "result.json").write_text('{"inputs": "abc", "figures": {"flipped": 1}, "cpu_s": 1.0}')
+    assert sweep.kept(run)["figures"] == {"flipped": 1}
+    assert sweep.kept(sweep.Run("p", "tt", 27, 1.2, 20, tmp_path, "deck", tmp_path / "p.spice", "abd")) is None
+    (tmp_path / "result.json").write_text('{"inputs": "abc", "figu')
+    assert sweep.kept(run) is None

@@ -14,6 +14,7 @@ Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a fo
     make lib-install  # copies those five Liberty files over lib/
     make block   # places and routes the four-bit carry-save slice into build/block
     make timing  # times the routed slice in OpenSTA with the path bench and its derates, into build/timing
+    make sweep   # sweeps the full adder's default grid of latch ratios into build/sweep (a benchmark, not in CI)
 
 ## Tools
 
@@ -54,6 +55,10 @@ Each table has five input transitions (20, 50, 120, 300 and 700 ps, 20% to 80%) 
 `make block` (`python -m attune.block`) places and routes the four-bit carry-save slice of block/csa4.v in OpenROAD with block/flow.tcl, in build/block. It reads the kit's technology LEF and lef/, builds rows of attune_site with the tracks of template.toml, places attune_tap at each row end, at most 30 um apart and in every gap, joins the Metal1 rails to a Metal4 and Metal5 ring, places the cells, routes them with the detailed router and writes csa4.odb and csa4.def. block/def2gds.py merges the cells' GDS into the DEF as csa4.gds, and build/block/report.md gives the size, utilisation, wire length and run time. A cell of the netlist without a LEF, a LEF on another site and a router that ends with violations each stop the flow with the file named. The block's DRC and LVS are the routed check of `signoff`.
 
 `make timing` (`python -m attune.timing`) times the routed slice in OpenSTA with the Liberty of lib/, the routed netlist and the OpenRCX parasitics of `make block`, at the three slowest sign-off corners by the corner-choice function, against a virtual clock with stated port delays, transitions and loads. For each worst path, the path bench (attune/pathbench.py) simulates the whole routed slice in ngspice, with the extracted cells and the SPEF networks, the start port ramped and the other ports holding the path sensitized, and compares each stage with OpenSTA's arc. Each SRPL cell's late derate is its worst ratio above 1 over the slow corners, and its early derate the least ratio below 1 at ff -40 C; OpenSTA runs again with the derates on those cells only, and the run fails if the derated path is shorter than the bench's. build/timing/timing.rst holds the report, and doc/timing.rst the committed copy.
+
+## Sweep
+
+`attune sweep fa --pratio 0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125` (`make sweep`) sweeps the latch ratios of the full adder: latch pMOS and latch nMOS width over the width of the pass nMOS, from START to STOP in COUNT points. It first adds every process and temperature that pick requires (spec.toml [pick]) and says so, and writes build/sweep/fa/manifest.json with the grid, topology, processes, temperatures and the hold of the cascade bench. Each point is a cell of its own (attune_srpl_fa_x1_p050_n100 for ratios 0.5 and 1.0), drawn into build/sweep/fa by the planner. One `signoff run --only drc,lvs,pex` on a generated configuration judges all drawn points, and `signoff extract` writes their netlists. The cascade bench then runs every point that passed at every process and temperature, each state held for the hold of spec.toml, and build/sweep/fa/points.csv gets a row for each point, process and temperature with delay, energy, area and the status ok, noflip, drc, lvs or error (with its reason). A point that does not flip has no delay. Runs are kept by the hash of their deck and netlist, so an interrupted sweep loses only its unfinished runs. The planner draws one finger a device and has floorplans for the buffered adder only, so 30 of the 36 default points end as errors with their reason.
 
 ## Template
 
