@@ -11,8 +11,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from attune import tracks
-from attune.tables import KIT, TableError, kit_root, write_atomic
+from attune import launch, tracks
+from attune.tables import TableError, kit_root, write_atomic
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "csa4.v"
@@ -122,24 +122,10 @@ def run_tcl(values, source):
     return "\n".join(lines) + f"\nsource {{{source}}}\n"
 
 
-def _limit_cpu():
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S + 5))
-
-
 def run_openroad(work, log):
     if shutil.which("openroad") is None:
         raise BlockError("openroad is not on PATH")
-    process = subprocess.Popen(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", "run.tcl"],
-                               cwd=work, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                               preexec_fn=_limit_cpu, start_new_session=True)
-    for _ in range(POLL_STEPS):
-        try:
-            return process.wait(timeout=POLL_STEP_S)
-        except subprocess.TimeoutExpired:
-            pass
-    os.killpg(process.pid, signal.SIGKILL)
-    process.wait()
-    return None
+    return launch.openroad(work, log, CPU_LIMIT_S, POLL_STEPS, POLL_STEP_S)
 
 
 @dataclass

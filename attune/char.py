@@ -1,19 +1,15 @@
 import argparse
 import hashlib
-import json
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
+from functools import partial
 from itertools import product
 from pathlib import Path
 
-from attune import liberty
+from attune import launch, liberty
 from attune.corners import LibertyError as ReadError, choose
 from attune.bench import BENCHES, ROOT, BenchError, kit_header, read_table, spec
 from attune.tables import KIT, TableError, load_sizes, write_atomic
@@ -52,7 +48,6 @@ LEAK_WINDOW_NS = 1.0
 # the driven truth bench of each SRPL cell, run once a corner with max_capacitance on the tested outputs
 TRUTH_OF = {"attune_srpl_fa_x1": "fa_truth", "attune_srpl_xor2_x1": "xor2_truth"}
 
-NGSPICE_FAULT = re.compile(r"\berror\b|aborted|timestep too small|could not find", re.IGNORECASE)
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
@@ -229,8 +224,9 @@ def temperatures(spec_path=None):
 
 # decks
 
-def subcircuit_ports(path, cell):
-    lines = path.read_text().splitlines()
+def subcircuit_ports(path, cell, error=CharError):
+    """The ports of a cell's .SUBCKT line, continuation lines included."""
+    lines = Path(path).read_text().splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
         if fields[:1] and fields[0].lower() == ".subckt" and fields[1:2] == [cell]:
@@ -240,7 +236,7 @@ def subcircuit_ports(path, cell):
                     break
                 ports += more[1:].split()
             return [port for port in ports if "=" not in port]
-    raise CharError(f"{path}: no .subckt {cell}")
+    raise error(f"{path}: no .subckt {cell}")
 
 
 def netlist_of(cell, where, extracted):
@@ -366,84 +362,23 @@ def plan(cells, corner, extracted=EXTRACTED, runs=RUNS, init=None):
 
 
 def kit_init():
-    root = os.environ.get("PDK_ROOT")
-    path = Path(root or ".") / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not root or not path.is_file():
-        raise CharError(f"{path}: no ngspice init of the kit; set PDK_ROOT")
-    return path
+    return launch.kit_init(CharError)
 
 
 def simulate(run, ngspice, init):
-    folder = run.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("result.json", "char.txt", f"{TRUTH_OF.get(run.cell.name)}.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(run.deck)
-    for path in (run.netlists if run.kind == "truth" else (run.netlist,)):
-        shutil.copyfile(path, folder / path.name)
-    shutil.copyfile(init, folder / ".spiceinit")
-    log_path = folder / "ngspice.log"
-    env = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, env=env, stdout=log,
-                                       stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise CharError(f"{run.label}: ngspice does not start ({error})") from None
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise CharError(f"{run.label}: ngspice exited with {code}, see {log_path}")
-    for number, line in enumerate(log_path.read_text(errors="replace").splitlines(), 1):
-        if NGSPICE_FAULT.search(line):
-            raise CharError(f"{run.label}: {log_path}:{number}: {line.strip()}")
-    figures = measure(run)
-    cpu = usage.ru_utime + usage.ru_stime
-    write_atomic(folder / "result.json", json.dumps({"inputs": run.inputs, "cpu_s": round(cpu, 2),
-                                                      "figures": figures}) + "\n")
-    return {"figures": figures, "cpu_s": cpu, "kept": False}
+    files = run.netlists if run.kind == "truth" else (run.netlist,)
+    stale = ("char.txt", f"{TRUTH_OF.get(run.cell.name)}.txt")
+    folder = launch.prepare(run.folder, run.deck, files, init, stale)
+    cpu = launch.ngspice(folder, run.label, CharError, ngspice)
+    return launch.record(folder, run.inputs, cpu, measure(run))
 
 
-def kept(run):
-    record = run.folder / "result.json"
-    if not record.is_file():
-        return None
-    try:
-        result = json.loads(record.read_text())
-    except json.JSONDecodeError:
-        return None
-    if result.get("inputs") != run.inputs:
-        return None
-    return {"figures": result["figures"], "cpu_s": result["cpu_s"], "kept": True}
+def run_all(planned, jobs, ngspice="ngspice", echo=print):
+    def progress(index, count, run, result):
+        return f"[{index}/{count}] {run.label}: " + ("kept" if result["kept"] else f"{result['cpu_s']:.1f} s")
 
-
-def run_all(runs, jobs, ngspice="ngspice", echo=print):
-    init = kit_init()
-    results = {}
-    pending = []
-    for run in runs:
-        result = kept(run)
-        if result is None:
-            pending.append(run)
-        else:
-            results[run] = result
-            echo(f"[{len(results)}/{len(runs)}] {run.label}: kept")
-    if not pending:
-        return results
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, run, ngspice, init): run for run in pending}
-        remaining = set(futures)
-        while remaining:
-            done, remaining = wait(remaining, return_when=FIRST_EXCEPTION)
-            for future in done:
-                if future.exception() is not None:
-                    for other in remaining:
-                        other.cancel()
-                    raise future.exception()
-                run = futures[future]
-                results[run] = future.result()
-                echo(f"[{len(results)}/{len(runs)}] {run.label}: {results[run]['cpu_s']:.1f} s")
-    return results
+    work = partial(simulate, ngspice=ngspice, init=kit_init())
+    return launch.pool(planned, jobs, work, lambda run: launch.kept(run.folder, run.inputs), progress, echo)
 
 
 # the truth bench at max_capacitance

@@ -1,18 +1,15 @@
 import argparse
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
+from functools import partial
 from itertools import product
 from pathlib import Path
 
+from attune import launch
 from attune.bench import ROOT, BenchError, kit_header, read_table
-from attune.char import CharError, Corner, corner as make_corner, kit_init, load_cell, parse_function
-from attune.tables import KIT
+from attune.char import CharError, Corner, corner as make_corner, load_cell, parse_function, subcircuit_ports
 
 BLOCK = ROOT / "build" / "block"
 DESIGN = "csa4"
@@ -40,7 +37,6 @@ MAX_CONE_INPUTS = 16
 MAX_VECTORS = 4
 PWL_PER_LINE = 8
 
-NGSPICE_FAULT = re.compile(r"\berror\b|aborted|timestep too small|could not find", re.IGNORECASE)
 UNITS = {"F": 1.0, "PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "UF": 1e-6,
          "OHM": 1.0, "KOHM": 1e3, "MOHM": 1e6}
 EDGES = {"^": "rise", "v": "fall", "rise": "rise", "fall": "fall", "r": "rise", "f": "fall"}
@@ -267,20 +263,6 @@ def read_block(path):
 
 # cell netlists
 
-def subcircuit_ports(path, cell):
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if fields[:1] and fields[0].lower() == ".subckt" and fields[1:2] == [cell]:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise PathBenchError(f"{path}: no .subckt {cell}")
-
-
 @dataclass
 class Library:
     """The extracted netlist, the ports and the logic of every cell that the block places."""
@@ -306,7 +288,7 @@ def library(block, extracted=EXTRACTED):
         if not path.is_file():
             raise PathBenchError(f"{path}: no extracted netlist of {cell}; run {EXTRACT_COMMAND} first")
         netlists[cell] = path
-        ports[cell] = subcircuit_ports(path, cell)
+        ports[cell] = subcircuit_ports(path, cell, PathBenchError)
         cells[cell] = logic
         functions[cell] = {output: parse_function(text) for output, text in logic.expressions.items()}
     return Library(netlists, ports, cells, functions, left_out)
@@ -687,42 +669,18 @@ class Run:
 
 
 def simulate(run, ngspice, init, stop=None):
-    folder = run.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "waves.txt").unlink(missing_ok=True)
-    (folder / "run.sp").write_text(run.deck)
-    for path in run.netlists:
-        shutil.copyfile(path, folder / path.name)
-    shutil.copyfile(init, folder / ".spiceinit")
-    log_path = folder / "ngspice.log"
-    env = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, env=env, stdout=log,
-                                       stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise PathBenchError(f"{run.label}: ngspice does not start ({error})") from None
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise PathBenchError(f"{run.label}: ngspice exited with {code}, see {log_path}")
-    for number, line in enumerate(log_path.read_text(errors="replace").splitlines(), 1):
-        if NGSPICE_FAULT.search(line):
-            raise PathBenchError(f"{run.label}: {log_path}:{number}: {line.strip()}")
+    folder = launch.prepare(run.folder, run.deck, run.netlists, init, ("waves.txt",))
+    cpu = launch.ngspice(folder, run.label, PathBenchError, ngspice)
     try:
         table = read_table(folder / "waves.txt", stop or stop_ns())
     except BenchError as error:
-        raise PathBenchError(f"{run.label}: {error}; see {log_path}") from None
-    return table, usage.ru_utime + usage.ru_stime
+        raise PathBenchError(f"{run.label}: {error}; see {folder / 'ngspice.log'}") from None
+    return table, cpu
 
 
 def simulate_all(runs, ngspice, jobs):
-    init = kit_init()
-    if jobs <= 1 or len(runs) <= 1:
-        return [simulate(run, ngspice, init) for run in runs]
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(simulate, run, ngspice, init) for run in runs]
-        return [future.result() for future in futures]
+    results = launch.pool(runs, jobs, partial(simulate, ngspice=ngspice, init=launch.kit_init(PathBenchError)))
+    return [results[run] for run in runs]
 
 
 # measurement

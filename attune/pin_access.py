@@ -1,15 +1,12 @@
 import argparse
-import os
 import re
-import resource
 import shutil
 import signal
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from attune import tracks as routing
+from attune import launch, tracks as routing
 from attune.cli import SETS
 from attune.tables import TableError, kit_root, load_template
 
@@ -99,10 +96,6 @@ def _run_tcl(cell, orientation, lefs, tracks, layers, source):
     lines = [f"set {name} {{{value}}}" for name, value in values.items()]
     lines.append(f"source {{{source}}}")
     return "\n".join(lines) + "\n"
-
-
-def _limit_cpu():
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_LIMIT_S, CPU_LIMIT_S + 5))
 
 
 def parse(log, cell, path):
@@ -275,21 +268,7 @@ def check(cell, cell_lef, orientation, work, template="template.toml", site_lef=
 
 def _run_openroad(work, log):
     """Exit status of the OpenROAD run, or None when it was still running after the last poll."""
-    process = subprocess.Popen(
-        ["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", "run.tcl"],
-        cwd=work, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-        preexec_fn=_limit_cpu, start_new_session=True,
-    )
-    for _ in range(POLL_STEPS):
-        try:
-            return process.wait(timeout=POLL_STEP_S)
-        except subprocess.TimeoutExpired:
-            pass
-
-    # the run has a session of its own, so this ends it with any process that it started
-    os.killpg(process.pid, signal.SIGKILL)
-    process.wait()
-    return None
+    return launch.openroad(work, log, CPU_LIMIT_S, POLL_STEPS, POLL_STEP_S)
 
 
 def check_cells(cells, lef_dir="lef", work="build/pin_access", template="template.toml"):

@@ -9,14 +9,14 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
-from attune import bench
+from attune import bench, launch
 from attune.bench import BENCHES, ROOT, BenchError, kit_header, read_table, spec
 from attune.plan import PlanError
-from attune.tables import MIN_WIDTH_UM, TableError, load_sizes, load_template, on_grid, write_atomic
+from attune.tables import MIN_WIDTH_UM, TableError, load_sizes, load_template, write_atomic
 from attune.topology import TOPOLOGIES, size_keys
 
 FAMILIES = {"fa": ("attune_srpl_fa_x1", "srpl_fa")}
@@ -278,68 +278,26 @@ def plan_runs(names, processes, temps, hold, folder, init_text):
 
 
 def simulate(run, init):
-    folder = run.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("result.json", f"{BENCH}.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(run.deck)
-    shutil.copyfile(run.netlist, folder / run.netlist.name)
-    shutil.copyfile(init, folder / ".spiceinit")
-    log = folder / "ngspice.log"
-    env = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise SweepError(f"{run.label}: ngspice exited with {code}, see {log}")
-    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
-        if any(word in line.lower() for word in ("error", "aborted", "timestep too small")):
-            raise SweepError(f"{run.label}: {log}:{number}: {line.strip()}")
+    folder = launch.prepare(run.folder, run.deck, (run.netlist,), init, (f"{BENCH}.txt",))
+    cpu = launch.ngspice(folder, run.label, SweepError)
     cascade = BENCHES[BENCH](cell=run.point, hold_ns=run.hold)
     try:
         figures = cascade.figures(read_table(folder / f"{BENCH}.txt", cascade.stop))
     except BenchError as error:
         raise SweepError(f"{run.label}: {error}") from None
-    result = {"inputs": run.inputs, "figures": figures, "cpu_s": round(usage.ru_utime + usage.ru_stime, 2)}
-    write_atomic(folder / "result.json", json.dumps(result) + "\n")
-    return result
+    return launch.record(folder, run.inputs, cpu, figures)
 
 
 def kept(run):
-    record = run.folder / "result.json"
-    if not record.is_file():
-        return None
-    try:
-        result = json.loads(record.read_text())
-    except json.JSONDecodeError:
-        return None
-    return result if result.get("inputs") == run.inputs else None
+    return launch.kept(run.folder, run.inputs)
 
 
 def run_all(runs, jobs, init, echo=print):
-    results = {}
-    pending = [run for run in runs if kept(run) is None]
-    for run in runs:
-        if run not in pending:
-            results[run] = kept(run)
-    if len(results):
-        echo(f"{len(results)} of {len(runs)} runs kept from an earlier sweep")
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, run, init): run for run in pending}
-        remaining = set(futures)
-        while remaining:
-            done, remaining = wait(remaining, return_when=FIRST_EXCEPTION)
-            for future in done:
-                if future.exception() is not None:
-                    for other in remaining:
-                        other.cancel()
-                    raise future.exception()
-                run = futures[future]
-                results[run] = future.result()
-                echo(f"[{len(results)}/{len(runs)}] {run.label}: {results[run]['cpu_s']:.1f} s, "
-                     f"{len(runs) - len(results)} left")
-    return results
+    def progress(index, count, run, result):
+        return f"[{index}/{count}] {run.label}: " + ("kept" if result["kept"] else f"{result['cpu_s']:.1f} s") + \
+            f", {count - index} left"
+
+    return launch.pool(runs, jobs, partial(simulate, init=init), kept, progress, echo)
 
 
 def merged(asked, required):
@@ -407,9 +365,7 @@ def main(argv=None):
             write_atomic(config, configuration(folder, names))
             failed = layout_checks(config, names)
         good = [name for name in names if name not in failed]
-        init = Path(os.environ.get("PDK_ROOT", ".")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        if not init.is_file():
-            raise SweepError(f"{init}: no ngspice init of the kit; set PDK_ROOT")
+        init = launch.kit_init(SweepError)
         bench.SIZE_FOLDERS.append(folder / "sizes")
         runs = plan_runs(good, processes, temps, hold, folder, init.read_text())
         results = run_all(runs, args.jobs, init)

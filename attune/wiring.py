@@ -1,18 +1,14 @@
 import argparse
 import hashlib
-import json
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import textwrap
 import time
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
+from attune import launch
 from attune.bench import ADDER, BENCHES, INPUT, ROOT, XOR2, BenchError, kit_header, read_table, spec
 from attune.tables import write_atomic
 
@@ -32,8 +28,6 @@ OUT = ROOT / "build" / "wiring"
 RST = ROOT / "doc" / "wiring.rst"
 EXTRACT_COMMAND = "signoff extract signoff/attune.toml"
 
-# ngspice -b exits 0 after many errors, so its log is read as well
-NGSPICE_FAULT = re.compile(r"\berror\b|aborted|timestep too small|could not find", re.IGNORECASE)
 
 SUMMARY_COLUMNS = (
     "cell", "point", "area (um2)", "wiring (fF)", "devices", "fF per device", "largest complementary coupling",
@@ -255,11 +249,7 @@ def bench_cells(bench):
 
 
 def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    path = Path(root or ".") / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not root or not path.is_file():
-        raise WiringError(f"{path}: no ngspice init of the kit; set PDK_ROOT")
-    return path
+    return launch.kit_init(WiringError)
 
 
 def schematic_netlist(cell, root=ROOT):
@@ -315,50 +305,17 @@ def figures_of(run):
 
 
 def kept(run):
-    record = run.folder / "result.json"
-    if not record.is_file():
+    result = launch.kept(run.folder, run.inputs)
+    # a result counts only with its waveforms, from which the figures are read again
+    if result is None or not (run.folder / f"{run.bench}.txt").is_file():
         return None
-    try:
-        result = json.loads(record.read_text())
-    except json.JSONDecodeError:
-        return None
-    if result.get("inputs") != run.inputs or not (run.folder / f"{run.bench}.txt").is_file():
-        return None
-    return {"figures": figures_of(run), "cpu_s": result["cpu_s"], "kept": True}
+    return result | {"figures": figures_of(run)}
 
 
 def simulate(run, ngspice, init):
-    folder = run.folder
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("result.json", f"{run.bench}.txt"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / "run.sp").write_text(run.deck)
-    for name, text in run.netlists:
-        (folder / name).write_text(text)
-    shutil.copyfile(init, folder / ".spiceinit")
-
-    log_path = folder / "ngspice.log"
-    # the kit's .spiceinit finds models and OSDI through PDK, which may name another kit in the caller's shell
-    env = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
-    with open(log_path, "w") as log:
-        try:
-            process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, env=env,
-                                       stdout=log, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise WiringError(f"{run.label}: ngspice does not start ({error})") from None
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise WiringError(f"{run.label}: ngspice exited with {code}, see {log_path}")
-    for number, line in enumerate(log_path.read_text(errors="replace").splitlines(), 1):
-        if NGSPICE_FAULT.search(line):
-            raise WiringError(f"{log_path}:{number}: {line.strip()}")
-
-    figures = figures_of(run)
-    cpu = usage.ru_utime + usage.ru_stime
-    write_atomic(folder / "result.json", json.dumps({"inputs": run.inputs, "cpu_s": round(cpu, 2),
-                                                      "figures": figures}, indent=1) + "\n")
-    return {"figures": figures, "cpu_s": cpu, "kept": False}
+    folder = launch.prepare(run.folder, run.deck, run.netlists, init, (f"{run.bench}.txt",))
+    cpu = launch.ngspice(folder, run.label, WiringError, ngspice)
+    return launch.record(folder, run.inputs, cpu, figures_of(run), indent=1)
 
 
 def progress(index, count, run, result):
@@ -372,32 +329,7 @@ def progress(index, count, run, result):
 
 
 def run_all(runs, jobs, ngspice, init, echo=print):
-    results = {}
-    pending = []
-    for run in runs:
-        result = kept(run)
-        if result is None:
-            pending.append(run)
-        else:
-            results[run] = result
-            echo(progress(len(results), len(runs), run, result))
-    if not pending:
-        return results
-
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(simulate, run, ngspice, init): run for run in pending}
-        remaining = set(futures)
-        while remaining:
-            done, remaining = wait(remaining, return_when=FIRST_EXCEPTION)
-            for future in done:
-                if future.exception() is not None:
-                    for other in remaining:
-                        other.cancel()
-                    raise future.exception()
-                run = futures[future]
-                results[run] = future.result()
-                echo(progress(len(results), len(runs), run, results[run]))
-    return results
+    return launch.pool(runs, jobs, partial(simulate, ngspice=ngspice, init=init), kept, progress, echo)
 
 
 # report

@@ -92,7 +92,7 @@ def test_ngspice_that_stops_early(tmp_path, monkeypatch, mode, message):
     cell = load_cell("attune_inv_x1")
     runs = char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path, None)
     with pytest.raises(CharError, match="attune_inv_x1 tt_1p20V_27C arc a: .*" + message):
-        char.simulate(runs[0], str(CASES / "fake_ngspice_char.py"), char.kit_init())
+        char.simulate(runs[0], str(CASES / "fake_ngspice_stops.py"), char.kit_init())
     assert not (runs[0].folder / "result.json").exists()
 
 

@@ -130,24 +130,18 @@ def test_tie_goes_to_the_next_largest_delay(tmp_path, reverse):
     assert choose(paths, "fast") == lower
 
 
-def test_full_tie_is_refused(tmp_path):
-    first = write(tmp_path, "first", inverter(0.5, 0.3))
-    second = write(tmp_path, "second", inverter(0.5, 0.3))
-    third = write(tmp_path, "third", inverter(0.2, 0.1))
-    with pytest.raises(LibertyError, match="first.lib and .*second.lib: every arc delay is equal, so neither is the slow corner"):
-        choose([first, second, third], "slow")
+@pytest.mark.parametrize("which, other, tied, apart", [("slow", "fast", (0.5, 0.3), (0.2, 0.1)),
+                                                      ("fast", "slow", (0.2, 0.1), (0.5, 0.3))])
+def test_full_tie_is_refused(tmp_path, which, other, tied, apart):
+    first = write(tmp_path, "first", inverter(*tied))
+    second = write(tmp_path, "second", inverter(*tied))
+    third = write(tmp_path, "third", inverter(*apart))
+    for order in ([third, first, second], [first, second, third]):
+        with pytest.raises(LibertyError, match=f"first.lib and .*second.lib: every arc delay is equal, so neither is the {which} corner"):
+            choose(order, which)
 
     # a tie away from the chosen end does not matter
-    assert choose([first, second, third], "fast") == third
-
-
-def test_full_tie_at_the_fast_end_is_refused(tmp_path):
-    first = write(tmp_path, "first", inverter(0.2, 0.1))
-    second = write(tmp_path, "second", inverter(0.2, 0.1))
-    third = write(tmp_path, "third", inverter(0.5, 0.3))
-    with pytest.raises(LibertyError, match="first.lib and .*second.lib: every arc delay is equal, so neither is the fast corner"):
-        choose([third, first, second], "fast")
-    assert choose([third, first, second], "slow") == third
+    assert choose([first, second, third], other) == third
 
 
 def test_different_arcs_are_refused(tmp_path):

@@ -155,7 +155,7 @@ def test_bench_that_stops_early(tmp_path, monkeypatch, mode, message):
     monkeypatch.setenv("FAKE_NGSPICE", mode)
     with pytest.raises(PathBenchError, match=f"path bench ss_1p08V_125C path vector 0: .*{message}"):
         pathbench.run(CHAIN, ("ss", 125), tmp_path / "runs", chain_block(tmp_path), schematics(tmp_path),
-                      str(CASES / "fake_ngspice_path.py"), design="chain", echo=lambda text: None)
+                      str(CASES / "fake_ngspice_stops.py"), design="chain", echo=lambda text: None)
 
 
 def test_chain_in_ngspice(tmp_path):
