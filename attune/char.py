@@ -1,5 +1,8 @@
 import argparse
+import bisect
 import hashlib
+import json
+import math
 import os
 import re
 import sys
@@ -22,19 +25,44 @@ RUNS = ROOT / "build" / "char"
 EXTRACT_COMMAND = "signoff extract signoff/attune.toml"
 CORE = ("attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1", "attune_srpl_fa_x1", "attune_srpl_in_x1")
 
-# input transition between the slew thresholds (ns) and output load (pF) of every table
-SLEWS_NS = (0.02, 0.05, 0.12, 0.3, 0.7)
+# every input is driven by the library's output stage (DRIVERS), whose own input is a straight ramp of
+# one of RAMPS_NS between the slew thresholds. The internal nodes that feed an output stage in the
+# library move in 110 to 270 ps (20% to 80%, carry ripple of extracted adders at tt and sf), so the ramps
+# span them with a margin on either side. Tables are indexed by the slew that the driver gives into the
+# pin's fitted capacitance, which is the slew that a timer computes at the pin.
+RAMPS_NS = (0.04, 0.08, 0.15, 0.27, 0.5)
 LOADS_PF = (0.001, 0.003, 0.008, 0.02, 0.05)
 DELAY_SHARE = 0.5
-# pin capacitance is read at this index of SLEWS_NS
-CAPACITANCE_SLEW = 1
 SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 
-# the input rises at START_NS and falls HOLD_NS later; each edge has HOLD_NS to settle, over twice
-# the slowest delay and transition of the slow corners (1.27 ns and 0.47 ns at ss -40 C)
+# the output stage that drives every input: the late corners take the weakest of the library, the
+# early (fast) corner the strongest
+DRIVERS = {"attune_inv_x1": ("n", "p")}
+OUTPUT_STAGES = {"inv": ("n", "p"), "srpl_in": ("buffer_n", "buffer_p"), "srpl_xor2": ("buffer_n", "buffer_p"),
+                 "srpl_fa": ("buffer_n", "buffer_p")}
+EARLY_PROCESSES = ("ff",)
+
+# the driver into capacitors, from which each pin's capacitance is fitted (pF)
+GRID_PF = (0.0005, 0.001, 0.002, 0.003, 0.005, 0.007, 0.01, 0.014, 0.02, 0.028, 0.04, 0.056, 0.08)
+FIT_STEP_PF = 1e-5
+# the least rise from one index point to the next
+MIN_STEP = 0.05
+# the pin capacitance check runs at this ramp, and the recorded driver waveform is the driver's
+# output at this ramp into the grid capacitor nearest WAVEFORM_PF
+CHECK_RAMP = 2
+WAVEFORM_PF = 0.01
+WAVEFORM_SHARES = (0.01, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.99)
+# the single-point check of a fitted capacitance: the driver into it, simulated, against the grid's
+# interpolated delay and slew
+CHECK_TOLERANCE = 0.03
+CHECK_TOLERANCE_NS = 0.002
+
+# the input rises at START_NS and falls HOLD_NS later. The slowest output ends its edge (the 50% point and
+# half its transition) 1.97 ns after its ramp starts at ss -40 C, and one that has not settled by the
+# end of HOLD_NS fails on the rail check
 START_NS = 1.0
-HOLD_NS = 4.0
+HOLD_NS = 3.0
 # a 20 ps print step let an extracted adder ripple stop on "timestep too small". With a 10 ps largest
 # step, an 18 ps output transition at ff read 2.2 ps long between the time points; 4 ps reads it within 0.3 ps
 PRINT_STEP_PS = 2
@@ -203,6 +231,10 @@ class Corner:
     def library(self):
         return f"attune_{self.name}"
 
+    @property
+    def early(self):
+        return self.process in EARLY_PROCESSES
+
 
 def corner(process, temp, kit=KIT, spec_path=None):
     if kit != KIT:
@@ -220,6 +252,42 @@ def corner(process, temp, kit=KIT, spec_path=None):
 
 def temperatures(spec_path=None):
     return list(spec(spec_path)["temperature"]["celsius"])
+
+
+# the library's drive
+
+def stage_widths(name, root=ROOT):
+    """(nMOS, pMOS) width of the output stage of a cell, from its size table; None for a cell without one."""
+    try:
+        sizes = load_sizes(Path(root) / "sizes" / f"{name}.toml", size_keys())
+    except TableError as error:
+        raise CharError(f"{name}: {error}") from None
+    keys = OUTPUT_STAGES.get(sizes["topology"])
+    if keys is None:
+        return None
+    devices = sizes["devices"]
+    return tuple(devices[key]["width"] * devices[key]["fingers"] for key in keys)
+
+
+def driver(names, early, root=ROOT):
+    """The driver cell of a corner: the weakest output stage of the library, or the strongest at an early corner.
+    Each drive must have a driver cell of exactly its widths."""
+    drives = {}
+    for name in names:
+        widths = stage_widths(name, root)
+        if widths is not None:
+            drives.setdefault(widths, []).append(name)
+    if not drives:
+        raise CharError(f"none of {', '.join(names)} has an output stage")
+    cells = {}
+    for name, keys in DRIVERS.items():
+        sizes = load_sizes(Path(root) / "sizes" / f"{name}.toml", size_keys())
+        cells[tuple(sizes["devices"][key]["width"] * sizes["devices"][key]["fingers"] for key in keys)] = name
+    chosen = (max if early else min)(drives, key=lambda widths: (widths[0] + widths[1], widths))
+    if chosen not in cells:
+        raise CharError(f"no driver cell has the output stage {chosen[0]:g}/{chosen[1]:g} um of "
+                        f"{', '.join(drives[chosen])}; add one to DRIVERS")
+    return cells[chosen]
 
 
 # decks
@@ -265,25 +333,56 @@ def point(i, j):
     return f"{i}{j}"
 
 
-def arc_deck(cell, arc, corner, ports):
+@dataclass(frozen=True)
+class Drive:
+    """The driver cell and its ports, which every deck of a corner places in front of its inputs."""
+    cell: str
+    ports: tuple
+    netlist: Path
+
+    def stage(self, name, source, ramp_ns, rising, pin):
+        # the pin rises when the driver's input falls; the driver has a supply of its own and a
+        # zero-volt source in series with its output that measures the charge into the pin
+        nets = {"A": f"{name}_a", "Y": f"{name}_y", "VDD": "vdrive", "VSS": "vss"}
+        missing = [port for port in self.ports if port not in nets]
+        if missing:
+            raise CharError(f"{self.cell}: ports {missing} are not those of an inverter")
+        return (pwl(source, f"{name}_a", 1 if rising else 0, 0 if rising else 1, ramp_ns)
+                + f"x{name} {' '.join(nets[port] for port in self.ports)} {self.cell}\n"
+                + f"vq{name} {name}_y {pin} 0\n")
+
+
+def drive_of(name, extracted):
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise CharError(f"{name}: {path}: no extracted netlist of the driver; run {EXTRACT_COMMAND} first")
+    return Drive(name, tuple(subcircuit_ports(path, name)), path)
+
+
+def deck_head(title, corner, netlists):
+    return ([f"{title}, {corner.name}, written by python -m attune.char\n",
+             kit_header(corner.process, corner.temp, corner.vdd)]
+            + [f".include {path.name}\n" for path in dict.fromkeys(netlists)]
+            + ["vss vss 0 0\n", "vhigh high 0 {vdd}\n", "vdrive vdrive 0 {vdd}\n"])
+
+
+def arc_deck(cell, arc, corner, ports, drive, netlist):
     side = cell.rails(dict(arc.side))
-    lines = [f"{cell.name} arc {arc.label}, {corner.name}, written by python -m attune.char\n",
-             kit_header(corner.process, corner.temp, corner.vdd),
-             f".include {cell.name}.spice\n", "vss vss 0 0\n", "vhigh high 0 {vdd}\n"]
+    lines = deck_head(f"{cell.name} arc {arc.label} behind {drive.cell}", corner, (netlist, drive.netlist))
     vectors = []
     complement = cell.complement(arc.pin)
-    for i, slew in enumerate(SLEWS_NS):
+    for i, slew in enumerate(RAMPS_NS):
         for j, load in enumerate(LOADS_PF):
             tag = point(i, j)
             nets = {"VDD": f"vdd{tag}", "VSS": "vss"}
             lines.append(f"vdd{tag} vdd{tag} 0 {{vdd}}\n")
-            lines.append(pwl(f"vin{tag}", f"in{tag}", 0, 1, ramp(slew)))
+            lines.append(drive.stage(f"d{tag}", f"vin{tag}", ramp(slew), True, f"in{tag}"))
             nets[arc.pin] = f"in{tag}"
-            vectors += [f"v(in{tag})", f"i(vdd{tag})", f"i(vin{tag})"]
+            vectors += [f"v(in{tag})", f"i(vdd{tag})", f"i(vqd{tag})"]
             if complement:
-                lines.append(pwl(f"vinn{tag}", f"inn{tag}", 1, 0, ramp(slew)))
+                lines.append(drive.stage(f"dn{tag}", f"vinn{tag}", ramp(slew), False, f"inn{tag}"))
                 nets[complement] = f"inn{tag}"
-                vectors.append(f"i(vinn{tag})")
+                vectors += [f"v(inn{tag})", f"i(vqdn{tag})"]
             for name, level in side.items():
                 nets[name] = "high" if level else "vss"
             for output in cell.outputs:
@@ -291,6 +390,45 @@ def arc_deck(cell, arc, corner, ports):
                 lines.append(f"c{output.lower()}{tag} {output.lower()}{tag} 0 {load}p\n")
                 vectors.append(f"v({output.lower()}{tag})")
             lines.append(instance(f"x{tag}", ports, nets, cell))
+    lines.append(control(stop_ns(), vectors))
+    return "".join(lines)
+
+
+def grid_deck(corner, drive):
+    """The driver into each capacitor of GRID_PF at each ramp."""
+    lines = deck_head(f"{drive.cell} into capacitors", corner, (drive.netlist,))
+    vectors = []
+    for tag, slew, capacitance in [(f"g{i}_{k}", slew, capacitance) for i, slew in enumerate(RAMPS_NS)
+                                   for k, capacitance in enumerate(GRID_PF)]:
+        lines.append(drive.stage(f"d{tag}", f"vin{tag}", ramp(slew), True, f"p{tag}"))
+        lines.append(f"cl{tag} p{tag} 0 {capacitance:.6g}p\n")
+        vectors.append(f"v(p{tag})")
+    lines.append(control(stop_ns(), vectors))
+    return "".join(lines)
+
+
+def check_deck(cell, arc, corner, ports, drive, netlist, loads):
+    """The driver into the real pin of one arc at CHECK_RAMP, and into the pin's fitted capacitances."""
+    side = cell.rails(dict(arc.side))
+    lines = deck_head(f"{cell.name} pin {arc.pin} against its capacitance", corner, (netlist, drive.netlist))
+    nets = {"VDD": "vddc", "VSS": "vss", arc.pin: "pin"}
+    lines.append("vddc vddc 0 {vdd}\n")
+    lines.append(drive.stage("dpin", "vinpin", ramp(RAMPS_NS[CHECK_RAMP]), True, "pin"))
+    complement = cell.complement(arc.pin)
+    if complement:
+        lines.append(drive.stage("dpinn", "vinpinn", ramp(RAMPS_NS[CHECK_RAMP]), False, "pinn"))
+        nets[complement] = "pinn"
+    for name, level in side.items():
+        nets[name] = "high" if level else "vss"
+    for output in cell.outputs:
+        nets[output] = f"c_{output.lower()}"
+        lines.append(f"c{output.lower()} c_{output.lower()} 0 {LOADS_PF[-1]}p\n")
+    lines.append(instance("xpin", ports, nets, cell))
+    vectors = ["v(pin)"]
+    for tag, capacitance in loads.items():
+        lines.append(drive.stage(f"d{tag}", f"vin{tag}", ramp(RAMPS_NS[CHECK_RAMP]), True, f"p{tag}"))
+        lines.append(f"cl{tag} p{tag} 0 {capacitance:.6g}p\n")
+        vectors.append(f"v(p{tag})")
     lines.append(control(stop_ns(), vectors))
     return "".join(lines)
 
@@ -335,30 +473,51 @@ class Run:
     arc: Arc
     folder: Path
     deck: str
-    netlist: Path
+    netlists: tuple
     inputs: str
 
     @property
     def label(self):
-        what = f"arc {self.arc.label}" if self.arc else "leakage"
-        return f"{self.cell.name} {self.corner.name} {what}"
+        what = {"arc": f"arc {self.arc.label}" if self.arc else "", "leakage": "leakage", "grid": "driver grid",
+                "check": f"pin {self.arc.pin if self.arc else ''} check"}[self.kind]
+        return f"{self.cell.name if self.cell else self.netlists[0].stem} {self.corner.name} {what}"
 
 
-def plan(cells, corner, extracted=EXTRACTED, runs=RUNS, init=None):
+def digest(deck, netlists, init_text):
+    found = hashlib.sha256((deck + "\0" + init_text).encode())
+    for path in netlists:
+        found.update(Path(path).read_bytes())
+    return found.hexdigest()
+
+
+def plan(cells, corner, extracted=EXTRACTED, runs=RUNS, init=None, drive=None):
     planned = []
     init_text = Path(init).read_text() if init else ""
+    drive = drive or drive_of(driver([cell.name for cell in cells], corner.early), extracted)
+    grid = grid_deck(corner, drive)
+    planned.append(Run(None, corner, "grid", None, Path(runs) / corner.name / "grid", grid, (drive.netlist,),
+                       digest(grid, (drive.netlist,), init_text)))
     for cell in cells:
         if not cell.outputs:
             continue
         netlist = netlist_of(cell, corner.name, extracted)
         ports = subcircuit_ports(netlist, cell.name)
-        jobs = [("arc", arc, arc_deck(cell, arc, corner, ports)) for arc in arcs(cell)]
-        jobs.append(("leakage", None, leakage_deck(cell, corner, ports)))
-        for kind, arc, deck in jobs:
+        jobs = [("arc", arc, arc_deck(cell, arc, corner, ports, drive, netlist), (netlist, drive.netlist))
+                for arc in arcs(cell)]
+        jobs.append(("leakage", None, leakage_deck(cell, corner, ports), (netlist,)))
+        for kind, arc, deck, files in jobs:
             folder = Path(runs) / corner.name / cell.name / (arc.label if arc else "leakage")
-            digest = hashlib.sha256((deck + "\0" + netlist.read_text() + "\0" + init_text).encode())
-            planned.append(Run(cell, corner, kind, arc, folder, deck, netlist, digest.hexdigest()))
+            planned.append(Run(cell, corner, kind, arc, folder, deck, tuple(dict.fromkeys(files)),
+                               digest(deck, dict.fromkeys(files), init_text)))
     return planned
+
+
+def check_run(cell, arc, corner, drive, extracted, runs, init_text, loads):
+    netlist = netlist_of(cell, corner.name, extracted)
+    deck = check_deck(cell, arc, corner, subcircuit_ports(netlist, cell.name), drive, netlist, loads)
+    files = tuple(dict.fromkeys((netlist, drive.netlist)))
+    return Run(cell, corner, "check", arc, Path(runs) / corner.name / cell.name / f"check_{arc.label}", deck, files,
+               digest(deck, files, init_text))
 
 
 def kit_init():
@@ -366,9 +525,8 @@ def kit_init():
 
 
 def simulate(run, ngspice, init):
-    files = run.netlists if run.kind == "truth" else (run.netlist,)
-    stale = ("char.txt", f"{TRUTH_OF.get(run.cell.name)}.txt")
-    folder = launch.prepare(run.folder, run.deck, files, init, stale)
+    stale = ("char.txt", f"{TRUTH_OF.get(run.cell.name) if run.cell else ''}.txt")
+    folder = launch.prepare(run.folder, run.deck, run.netlists, init, stale)
     cpu = launch.ngspice(folder, run.label, CharError, ngspice)
     return launch.record(folder, run.inputs, cpu, measure(run))
 
@@ -416,11 +574,8 @@ def truth_run(cell, corner, extracted, runs, init_text):
     deck = (f"{bench.name} bench of {cell.name} with {LOADS_PF[-1] * 1000:g} fF on its outputs, {corner.name}, "
             "written by python -m attune.char\n" + kit_header(corner.process, corner.temp, corner.vdd)
             + "".join(f".include {path.name}\n" for path in netlists) + body)
-    digest = hashlib.sha256((deck + init_text).encode())
-    for path in netlists:
-        digest.update(path.read_bytes())
     folder = Path(runs) / corner.name / cell.name / "truth_max_load"
-    return TruthRun(cell, corner, folder, deck, netlists, digest.hexdigest())
+    return TruthRun(cell, corner, folder, deck, netlists, digest(deck, netlists, init_text))
 
 
 # measurement
@@ -439,6 +594,9 @@ def charge(table, name, begin_ns, end_ns):
     return -table.integral(name, begin_ns, end_ns)
 
 
+EDGES = (("rise", START_NS, START_NS + HOLD_NS), ("fall", START_NS + HOLD_NS, START_NS + 2 * HOLD_NS))
+
+
 def measure(run):
     table = table_of(run)
     vdd = run.corner.vdd
@@ -453,16 +611,34 @@ def measure(run):
             current = charge(table, f"i(vdd{index})", LEAK_STOP_NS - LEAK_WINDOW_NS, LEAK_STOP_NS) / (LEAK_WINDOW_NS * 1e-9)
             leakage.append(current * vdd)
         return {"leakage_w": leakage}
+    if run.kind == "grid":
+        grid = [[{} for _ in GRID_PF] for _ in RAMPS_NS]
+        for i, slew in enumerate(RAMPS_NS):
+            for k, _ in enumerate(GRID_PF):
+                for edge, begin, end in EDGES:
+                    grid[i][k][edge] = driven(table, run, f"v(pg{i}_{k})", edge == "rise", begin, end, begin + ramp(slew) / 2, vdd)
+        shape = waveform(table, f"v(pg{CHECK_RAMP}_{nearest(WAVEFORM_PF)})", vdd)
+        return {"grid": grid, "waveform": shape}
+    if run.kind == "check":
+        found = {"pin": {}}
+        middle = {edge: begin + ramp(RAMPS_NS[CHECK_RAMP]) / 2 for edge, begin, _ in EDGES}
+        for edge, begin, end in EDGES:
+            found["pin"][edge] = driven(table, run, "v(pin)", edge == "rise", begin, end, middle[edge], vdd)
+        for edge, begin, end in EDGES:
+            found[edge] = driven(table, run, f"v(p{edge})", edge == "rise", begin, end, middle[edge], vdd)
+        return found
 
-    edges = (("rise", START_NS, START_NS + HOLD_NS), ("fall", START_NS + HOLD_NS, stop_ns()))
     complement = run.cell.complement(run.arc.pin)
     points = {}
-    for i, slew in enumerate(SLEWS_NS):
+    for i, slew in enumerate(RAMPS_NS):
         for j, load in enumerate(LOADS_PF):
             tag = point(i, j)
             entry = {}
-            for edge, begin, end in edges:
+            for edge, begin, end in EDGES:
                 middle = begin + ramp(slew) * DELAY_SHARE
+                pins = {run.arc.pin: pin_edge(table, run, tag, "in", "d", edge == "rise", begin, end, middle, vdd)}
+                if complement:
+                    pins[complement] = pin_edge(table, run, tag, "inn", "dn", edge != "rise", begin, end, middle, vdd)
                 outputs = {}
                 charged = 0.0
                 for output, sense in run.arc.senses:
@@ -471,12 +647,25 @@ def measure(run):
                     charged += load * 1e-12 * vdd * vdd if rising else 0.0
                 supply = charge(table, f"i(vdd{tag})", begin, end) * vdd
                 leak = charge(table, f"i(vdd{tag})", end - 0.5, end) / 0.5 * (end - begin) * vdd
-                pins = {run.arc.pin: charge(table, f"i(vin{tag})", begin, end)}
-                if complement:
-                    pins[complement] = charge(table, f"i(vinn{tag})", begin, end)
-                entry[edge] = {"outputs": outputs, "energy_j": supply - leak - charged, "charge_c": pins}
+                entry[edge] = {"pins": pins, "outputs": outputs, "energy_j": supply - leak - charged}
             points[tag] = entry
     return {"points": points}
+
+
+def nearest(capacitance_pf):
+    return min(range(len(GRID_PF)), key=lambda k: abs(GRID_PF[k] - capacitance_pf))
+
+
+def pin_edge(table, run, tag, node, driver_name, rising, begin, end, middle, vdd):
+    """A driven pin: 50% time, the driver's delay to it from its input ramp, its slew and the charge into it."""
+    found = driven(table, run, f"v({node}{tag})", rising, begin, end, middle, vdd)
+    found["charge_c"] = -charge(table, f"i(vq{driver_name}{tag})", begin, end)
+    return found
+
+
+def driven(table, run, name, rising, begin, end, middle, vdd):
+    measured = transition(table, run, name, rising, begin, end, middle, vdd)
+    return {"t50_ns": measured["t50_ns"], "delay_ns": measured["delay_ns"], "slew_ns": measured["slew_ns"]}
 
 
 def transition(table, run, name, rising, begin, end, middle, vdd):
@@ -493,16 +682,138 @@ def transition(table, run, name, rising, begin, end, middle, vdd):
             raise CharError(f"{where} never crosses {share:.0%} of VDD on the {'rising' if rising else 'falling'} edge")
         times[share] = found * 1e9
     slew = times[SLEW_HIGH] - times[SLEW_LOW] if rising else times[SLEW_LOW] - times[SLEW_HIGH]
-    return {"delay_ns": times[DELAY_SHARE] - middle, "slew_ns": slew, "rising": rising}
+    return {"delay_ns": times[DELAY_SHARE] - middle, "slew_ns": slew, "rising": rising, "t50_ns": times[DELAY_SHARE]}
+
+
+def waveform(table, name, vdd):
+    """The rising edge of a node as (time, share of VDD), time in units of its 20% to 80% slew from the first share."""
+    begin, end = EDGES[0][1], EDGES[0][2]
+    times = []
+    for share in WAVEFORM_SHARES:
+        found = table.crossing(name, share * vdd, True, begin, end)
+        if found is None:
+            raise CharError(f"{name} never crosses {share:.0%} of VDD on its rising edge")
+        times.append(found * 1e9)
+    slew = times[WAVEFORM_SHARES.index(SLEW_HIGH)] - times[WAVEFORM_SHARES.index(SLEW_LOW)]
+    if not slew > 0 or any(second <= first for first, second in zip(times, times[1:])):
+        raise CharError(f"{name}: the rising edge does not rise steadily")
+    return [[(time - times[0]) / slew, share] for time, share in zip(times, WAVEFORM_SHARES)]
+
+
+# pin capacitance
+
+def interpolate(xs, ys, x):
+    """Piecewise linear in x over increasing xs; None outside them."""
+    if x < xs[0] or x > xs[-1]:
+        return None
+    index = max(1, bisect.bisect_left(xs, x))
+    x0, x1, y0, y1 = xs[index - 1], xs[index], ys[index - 1], ys[index]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def grid_figure(grid, i, edge, key, capacitance_pf):
+    return interpolate(GRID_PF, [grid[i][k][edge][key] for k in range(len(GRID_PF))], capacitance_pf)
+
+
+def fit(grid, edge, delays):
+    """The capacitance (pF) into which the driver gives delays ({ramp index: ns}) with the least squared
+    relative error, and that error's root mean square."""
+    if not delays:
+        raise CharError("no driver delay to fit a capacitance to")
+    best = None
+    steps = int(round((GRID_PF[-1] - GRID_PF[0]) / FIT_STEP_PF))
+    for step in range(steps + 1):
+        capacitance = GRID_PF[0] + step * FIT_STEP_PF
+        error = sum(((grid_figure(grid, i, edge, "delay_ns", capacitance) - delay) / delay) ** 2
+                    for i, delay in delays.items())
+        if best is None or error < best[1]:
+            best = (capacitance, error)
+    capacitance, error = best
+    if capacitance <= GRID_PF[0] + FIT_STEP_PF / 2 or capacitance >= GRID_PF[-1] - FIT_STEP_PF / 2:
+        raise CharError(f"the fitted {edge} capacitance {capacitance * 1000:g} fF lies at the end of the driver's "
+                        f"capacitor grid ({GRID_PF[0] * 1000:g} to {GRID_PF[-1] * 1000:g} fF)")
+    return capacitance, math.sqrt(error / len(delays))
+
+
+def pin_loads(cell, corner, measured, grid):
+    """Per (pin, edge) of every input: the fitted capacitance, taken over the side states as the largest at a
+    late corner and the least at an early one, with each side's fit and the charge over VDD."""
+    fits = {}
+    for run, figures in measured:
+        if run.kind != "arc":
+            continue
+        for edge in ("rise", "fall"):
+            for pin in figures["points"][point(0, 0)][edge]["pins"]:
+                pin_rising = (edge == "rise") == (pin == run.arc.pin)
+                pin_edge_name = "rise" if pin_rising else "fall"
+                delays, slews, charges, spread = {}, {}, [], 0.0
+                for i in range(len(RAMPS_NS)):
+                    found = [figures["points"][point(i, j)][edge]["pins"][pin] for j in range(len(LOADS_PF))]
+                    # a CMOS input's own edge moves with the output load through its gate to drain
+                    # capacitance (14% at the inverter's A at tt), so the fit takes the mean over the loads
+                    values = [entry["slew_ns"] for entry in found]
+                    spread = max(spread, max(values) / min(values) - 1)
+                    delays[i] = sum(entry["delay_ns"] for entry in found) / len(found)
+                    slews[i] = sum(values) / len(values)
+                    charges.append(abs(found[-1]["charge_c"]) / corner.vdd)
+                try:
+                    capacitance, error = fit(grid, pin_edge_name, delays)
+                except CharError as failure:
+                    raise CharError(f"{run.label}: pin {pin}: {failure}") from None
+                fits.setdefault((pin, pin_edge_name), []).append({
+                    "side": dict(run.arc.side), "capacitance_pf": capacitance, "delay_rms": error,
+                    "delays_ns": delays, "slews_ns": slews, "charge_pf": max(charges) * 1e12,
+                    "slew_spread": spread})
+    chosen = {}
+    for key, entries in fits.items():
+        pick = (min if corner.early else max)(entries, key=lambda entry: entry["capacitance_pf"])
+        chosen[key] = {"capacitance_pf": pick["capacitance_pf"], "side": pick["side"], "sides": entries}
+    return chosen
+
+
+def index_slews(grid, edge, capacitance_pf):
+    """The driver's slew into the pin's capacitance at every ramp: the index of the pin's tables."""
+    return tuple(grid_figure(grid, i, edge, "slew_ns", capacitance_pf) for i in range(len(RAMPS_NS)))
+
+
+def spread(index, tables):
+    """An index of len(index) points that rise by at least MIN_STEP each, with tables resampled onto it.
+
+    Into a heavy pin the driver's slew hardly moves over the fast ramps (CI at ss 125 C: 187.8, 187.8 and
+    188.0 ps), so points closer than MIN_STEP are merged into their mean, and the tables are interpolated
+    onto points spaced evenly in proportion from the first to the last merged point. An index that already
+    rises by MIN_STEP everywhere is kept as it is."""
+    if all(second >= first * (1 + MIN_STEP) for first, second in zip(index, index[1:])):
+        return tuple(index), tables
+    clusters = [[0]]
+    for i in range(1, len(index)):
+        if index[i] < index[clusters[-1][0]] * (1 + MIN_STEP):
+            clusters[-1].append(i)
+        else:
+            clusters.append([i])
+    xs = [sum(index[i] for i in cluster) / len(cluster) for cluster in clusters]
+    if len(xs) < 2:
+        raise CharError(f"the index {', '.join(f'{value * 1000:.1f}' for value in index)} ps does not spread "
+                        f"over {MIN_STEP:.0%} from end to end")
+    ratio = (xs[-1] / xs[0]) ** (1 / (len(index) - 1))
+    new = tuple(xs[0] * ratio ** k for k in range(len(index)))
+    resampled = []
+    for table in tables:
+        columns = range(len(table[0]))
+        merged = [[sum(table[i][j] for i in cluster) / len(cluster) for j in columns] for cluster in clusters]
+        resampled.append([[interpolate(xs, [row[j] for row in merged], min(max(x, xs[0]), xs[-1])) for j in columns]
+                          for x in new])
+    return new, resampled
 
 
 # tables of a cell
 
 def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspice="ngspice", echo=print):
     init = kit_init()
-    runs = plan(cells, corner, extracted, runs_dir, init)
+    drive = drive_of(driver([cell.name for cell in cells], corner.early), extracted)
+    runs = plan(cells, corner, extracted, runs_dir, init, drive)
     truths = [truth_run(cell, corner, extracted, runs_dir, init.read_text()) for cell in cells if cell.name in TRUTH_OF]
-    echo(f"{corner.name}: {len(runs) + len(truths)} ngspice runs of {len(cells)} cells on {jobs} cores")
+    echo(f"{corner.name}: {len(runs) + len(truths)} ngspice runs of {len(cells)} cells behind {drive.cell} on {jobs} cores")
     results = run_all(truths + runs, jobs, ngspice, echo)
     for run in truths:
         mismatches = results[run]["figures"]["mismatches"]
@@ -510,43 +821,134 @@ def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspic
             raise CharError(f"{run.label}: {mismatches} states differ from the switch-level model, so "
                             f"max_capacitance cannot be {LOADS_PF[-1] * 1000:g} fF; see {run.folder}")
         echo(f"{run.label}: no state differs")
-    return [collect(cell, corner, [(run, results[run]["figures"]) for run in runs if run.cell == cell]) for cell in cells]
+    grid_run = next(run for run in runs if run.kind == "grid")
+    grid = results[grid_run]["figures"]["grid"]
+    tables = [collect(cell, corner, [(run, results[run]["figures"]) for run in runs if run.cell == cell], grid)
+              for cell in cells]
+    for each in tables:
+        each.driver = drive.cell
+        each.waveform = results[grid_run]["figures"]["waveform"]
+    check = check_capacitance(tables, corner, drive, extracted, runs_dir, init, jobs, ngspice, echo)
+    for each in tables:
+        each.check = check
+    return tables
 
 
-def collect(cell, corner, measured):
-    """Liberty groups of a cell: per input, output and sense, the slowest side state at every point."""
+def check_target(tables):
+    """The arc whose pin the single-point check drives: the adder's CI with A = 1 and B = 0, else the
+    first arc of the first cell with inputs."""
+    for each in tables:
+        if each.cell.name == "attune_srpl_fa_x1":
+            for arc in arcs(each.cell):
+                if arc.pin == "CI" and dict(arc.side) == {"A": 1, "B": 0}:
+                    return each, arc
+    for each in tables:
+        found = arcs(each.cell)
+        if found:
+            return each, found[0]
+    return None, None
+
+
+def check_capacitance(tables, corner, drive, extracted, runs_dir, init, jobs, ngspice, echo):
+    """The driver into the real pin against the driver into its fitted capacitance, at one ramp."""
+    owner, arc = check_target(tables)
+    if owner is None:
+        return None
+    loads = {edge: owner.capacitance[(arc.pin, edge)] * 1e12 for edge in ("rise", "fall")}
+    run = check_run(owner.cell, arc, corner, drive, extracted, runs_dir, init.read_text(), loads)
+    found = run_all([run], 1, ngspice, echo)[run]["figures"]
+    grid = owner.grid
+    result = {"cell": owner.cell.name, "pin": arc.pin, "side": dict(arc.side), "ramp_ns": RAMPS_NS[CHECK_RAMP]}
+    for edge in ("rise", "fall"):
+        capacitance = loads[edge]
+        simulated = found[edge]
+        predicted = {key: grid_figure(grid, CHECK_RAMP, edge, key, capacitance) for key in ("delay_ns", "slew_ns")}
+        compare(f"{run.label}: the driver into {capacitance * 1000:.2f} fF", edge, simulated, predicted)
+        result[edge] = {"capacitance_pf": capacitance, "pin": found["pin"][edge], "capacitor": simulated,
+                        "predicted": predicted}
+        echo(f"{run.label}: {edge} into the pin {found['pin'][edge]['delay_ns'] * 1000:.1f} ps and "
+             f"{found['pin'][edge]['slew_ns'] * 1000:.1f} ps, into {capacitance * 1000:.2f} fF "
+             f"{simulated['delay_ns'] * 1000:.1f} ps and {simulated['slew_ns'] * 1000:.1f} ps")
+    return result
+
+
+def compare(where, edge, simulated, predicted):
+    """The driver into a capacitance, simulated, against the capacitor grid's interpolation."""
+    for key in ("delay_ns", "slew_ns"):
+        gap = abs(simulated[key] - predicted[key])
+        if gap > max(CHECK_TOLERANCE * abs(predicted[key]), CHECK_TOLERANCE_NS):
+            raise CharError(f"{where} gives a {edge} {key[:-3]} of {simulated[key] * 1000:.1f} ps, where the "
+                            f"capacitor grid gives {predicted[key] * 1000:.1f} ps")
+
+
+def collect(cell, corner, measured, grid):
+    """Liberty groups of a cell: one per related pin, output, sense and side state, every input's complement
+    included, indexed by the slew that the driver gives into the related pin's fitted capacitance."""
+    loads = pin_loads(cell, corner, measured, grid) if cell.outputs else {}
+    capacitance = {key: entry["capacitance_pf"] * 1e-12 for key, entry in loads.items()}
     groups = {}
-    capacitance = {}
     leakage = []
     for run, figures in measured:
         if run.kind == "leakage":
             leakage = list(zip(list(cell.states()), figures["leakage_w"]))
             continue
+        if run.kind != "arc":
+            continue
         arc = run.arc
-        for output, sense in arc.senses:
-            group = groups.setdefault((arc.pin, output, sense), {"sides": [], "tables": {}})
-            group["sides"].append(dict(arc.side))
-            for tag, entry in figures["points"].items():
-                i, j = int(tag[0]), int(tag[1])
-                for edge, values in entry.items():
-                    measured_output = values["outputs"][output]
-                    kind = "rise" if measured_output["rising"] else "fall"
-                    share = values["energy_j"] / len(arc.senses)
-                    for key, value in ((f"cell_{kind}", measured_output["delay_ns"]),
-                                       (f"{kind}_transition", measured_output["slew_ns"]),
-                                       (f"{kind}_power", share * 1e12)):
-                        table = group["tables"].setdefault(key, [[None] * len(LOADS_PF) for _ in SLEWS_NS])
-                        table[i][j] = value if table[i][j] is None else max(table[i][j], value)
-        # pass-input charge over a full transition at the largest load and a fast edge, the largest side
-        # state; a slow edge adds the current that the input sinks while it fights the latch
-        taken = point(CAPACITANCE_SLEW, len(LOADS_PF) - 1)
-        for edge, values in figures["points"][taken].items():
-            for pin, coulombs in values["charge_c"].items():
-                rising = (edge == "rise") == (pin == arc.pin)
-                key = (pin, "rise" if rising else "fall")
-                farads = abs(coulombs) / corner.vdd
-                capacitance[key] = max(capacitance.get(key, 0.0), farads)
-    return liberty.CellTables(cell, groups, capacitance, leakage)
+        related_pins = [arc.pin] + ([cell.complement(arc.pin)] if cell.complement(arc.pin) else [])
+        for related in related_pins:
+            primary = related == arc.pin
+            for output, sense in arc.senses:
+                if not primary:
+                    sense = "negative_unate" if sense == "positive_unate" else "positive_unate"
+                key = (related, output, sense, arc.side)
+                group = groups.setdefault(key, {"side": dict(arc.side), "primary": primary, "index": {},
+                                                "tables": {}})
+                for tag, entry in figures["points"].items():
+                    i, j = int(tag[0]), int(tag[1])
+                    for edge, values in entry.items():
+                        measured_output = values["outputs"][output]
+                        kind = "rise" if measured_output["rising"] else "fall"
+                        pin = values["pins"][related]
+                        pin_rising = (edge == "rise") == primary
+                        group["index"][kind] = index_slews(grid, "rise" if pin_rising else "fall",
+                                                           capacitance[(related, "rise" if pin_rising else "fall")] * 1e12)
+                        share = values["energy_j"] / len(arc.senses)
+                        entries = [(f"cell_{kind}", measured_output["t50_ns"] - pin["t50_ns"]),
+                                   (f"{kind}_transition", measured_output["slew_ns"])]
+                        if primary:
+                            entries.append((f"{kind}_power", share * 1e12))
+                        for name, value in entries:
+                            table = group["tables"].setdefault(name, [[None] * len(LOADS_PF) for _ in RAMPS_NS])
+                            table[i][j] = value
+    for group in groups.values():
+        for kind in ("rise", "fall"):
+            names = [name for name in group["tables"] if kind in name]
+            index, rows = spread(group["index"][kind], [group["tables"][name] for name in names])
+            group["index"][kind] = index
+            group["tables"].update(zip(names, rows))
+    tables = liberty.CellTables(cell, groups, capacitance, leakage)
+    tables.loads = loads
+    tables.grid = grid
+    return tables
+
+
+def pin_report(corner, tables):
+    """What the pin capacitances were fitted from, and the single-point check, as plain data."""
+    pins = []
+    for each in tables:
+        for (pin, edge), entry in sorted(each.loads.items()):
+            pins.append({"cell": each.cell.name, "pin": pin, "edge": edge, "capacitance_pf": entry["capacitance_pf"],
+                         "side": entry["side"], "sides": [
+                             {"side": side["side"], "capacitance_pf": side["capacitance_pf"],
+                              "delay_rms": side["delay_rms"], "charge_pf": side["charge_pf"],
+                              "slew_spread": side["slew_spread"],
+                              "delays_ns": list(side["delays_ns"].values()), "slews_ns": list(side["slews_ns"].values())}
+                             for side in entry["sides"]]})
+    first = next((each for each in tables if each.grid), None)
+    return {"corner": corner.name, "driver": first.driver if first else None, "ramps_ns": list(RAMPS_NS),
+            "waveform": liberty.full_swing(first.waveform) if first and first.waveform else None,
+            "check": first.check if first else None, "pins": pins}
 
 
 def main(argv=None):
@@ -573,12 +975,15 @@ def main(argv=None):
             tables = characterise(cells, each, args.jobs, args.extracted, args.runs)
             path = folder / f"{each.library}.lib"
             liberty.write(path, each, tables)
+            write_atomic(path.with_suffix(".pins.json"), json.dumps(pin_report(each, tables), indent=1) + "\n")
             written.append(path)
             print(f"{path}: {len(tables)} cells in {time.monotonic() - started:.0f} s")
         if len(written) > 1:
             which = "fast" if args.corner == "ff" else "slow"
             chosen = Path(choose(written, which))
             write_atomic(args.out / chosen.name, chosen.read_text())
+            pins = chosen.with_suffix(".pins.json")
+            write_atomic(args.out / pins.name, pins.read_text())
             print(f"{args.out / chosen.name}: the {which} one of {len(written)} temperatures by the largest arc delay")
     except (CharError, liberty.LibertyError, ReadError) as error:
         print(f"attune char: {error}", file=sys.stderr)

@@ -274,6 +274,8 @@ class Library:
 
 
 def library(block, extracted=EXTRACTED):
+    """The cells of a block from a folder of extracted netlists, one a cell, from one netlist of them all, or
+    from a dict of cell names to netlists."""
     netlists, ports, cells, functions, left_out = {}, {}, {}, {}, []
     for cell in sorted({cell for cell, _ in block.instances.values()}):
         try:
@@ -284,7 +286,10 @@ def library(block, extracted=EXTRACTED):
         if not logic.outputs:
             left_out.append(cell)
             continue
-        path = Path(extracted) / f"{cell}.spice"
+        if isinstance(extracted, dict):
+            path = Path(extracted.get(cell, f"{cell}.spice"))
+        else:
+            path = Path(extracted) if Path(extracted).is_file() else Path(extracted) / f"{cell}.spice"
         if not path.is_file():
             raise PathBenchError(f"{path}: no extracted netlist of {cell}; run {EXTRACT_COMMAND} first")
         netlists[cell] = path
@@ -597,7 +602,7 @@ def stop_ns():
 def header(title, corner, cells, used):
     return (f"{title}, {corner.name}, written by python -m attune.pathbench\n"
             + kit_header(corner.process, corner.temp, corner.vdd)
-            + "".join(f".include {cells.netlists[cell].name}\n" for cell in sorted(used))
+            + "".join(f".include {name}\n" for name in dict.fromkeys(cells.netlists[cell].name for cell in sorted(used)))
             + "vdd vdd 0 {vdd}\nvss vss 0 0\n")
 
 
@@ -772,17 +777,21 @@ class Setup:
     jobs: int
 
 
-def prepare(corner, work_dir, block_dir=BLOCK, extracted=EXTRACTED, ngspice="ngspice", jobs=1, design=DESIGN):
+def prepare(corner, work_dir, block_dir=BLOCK, extracted=EXTRACTED, ngspice="ngspice", jobs=1, design=DESIGN,
+            netlist=None, wired=True):
+    """The block of block_dir (design.routed.v and design.spef), or the netlist given, without wiring
+    when wired is false."""
     if not isinstance(corner, Corner):
         try:
             process, temp = corner
             corner = make_corner(process, float(temp))
         except CharError as error:
             raise PathBenchError(str(error)) from None
-    block = read_block(Path(block_dir) / f"{design}.routed.v")
-    parasitics = read_spef(Path(block_dir) / f"{design}.spef")
+    block = read_block(netlist or Path(block_dir) / f"{design}.routed.v")
+    parasitics = read_spef(Path(block_dir) / f"{design}.spef") if wired else Parasitics(None, block.name, {}, {})
     cells = library(block, extracted)
-    check_wiring(block, parasitics, cells)
+    if wired:
+        check_wiring(block, parasitics, cells)
     return Setup(block, parasitics, cells, Logic(block, cells), Nodes(block, parasitics), corner,
                  Path(work_dir) / corner.name, ngspice, jobs)
 

@@ -438,6 +438,77 @@ benches of the adder and XOR2 with 50 fF, the max_capacitance of every SRPL
 output, on each output of the tested cells. No state differed from the
 switch-level model at any of the five corners.
 
+The Liberty of the chain timing repair (``make lib`` on the extracted cells of
+this change) drives every input through attune_inv_x1 and fits each pin's rise
+and fall capacitance to the driver's 50% delay into the real pin. The table
+gives the fitted rise / fall capacitance of each pin in fF, the largest over the
+side states at the late corners and the least at ff, with the largest charge
+over VDD of a rising / falling edge over the ramps and side states, with 50 fF
+on every output, in parentheses, from build/lib/attune_CORNER.pins.json:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Adder A
+     - Adder B
+     - Adder CI
+     - XOR2 A
+     - XOR2 B
+     - Input cell A
+     - Inverter A
+   * - tt 1.20 V 27 C
+     - 10.76 / 3.17 (11.6 / 13.7)
+     - 9.10 / 1.03 (11.2 / 15.3)
+     - 21.15 / 2.72 (19.9 / 23.4)
+     - 6.13 / 0.86 (6.8 / 7.8)
+     - 1.69 / 1.85 (1.8 / 1.8)
+     - 3.76 / 3.60 (6.0 / 6.0)
+     - 1.62 / 1.64 (2.2 / 2.2)
+   * - ss 1.08 V 125 C
+     - 9.07 / 3.13 (10.1 / 13.5)
+     - 7.09 / 1.02 (9.7 / 14.3)
+     - 18.99 / 2.78 (16.6 / 20.4)
+     - 4.73 / 0.86 (5.8 / 7.1)
+     - 1.65 / 1.81 (1.7 / 1.7)
+     - 3.45 / 3.31 (5.9 / 5.9)
+     - 1.55 / 1.56 (2.1 / 2.1)
+   * - ss 1.08 V -40 C
+     - 8.35 / 3.14 (9.6 / 13.2)
+     - 6.44 / 0.99 (8.8 / 14.0)
+     - 17.23 / 2.75 (15.0 / 19.5)
+     - 4.17 / 0.84 (5.3 / 6.9)
+     - 1.65 / 1.82 (1.7 / 1.7)
+     - 3.23 / 3.08 (5.9 / 5.9)
+     - 1.55 / 1.56 (2.2 / 2.2)
+   * - sf 1.08 V -40 C
+     - 8.58 / 3.22 (11.7 / 13.9)
+     - 6.48 / 0.99 (11.4 / 14.8)
+     - 17.18 / 2.82 (19.8 / 21.1)
+     - 4.86 / 0.83 (7.4 / 7.4)
+     - 1.63 / 1.84 (1.7 / 1.7)
+     - 3.43 / 3.40 (6.0 / 6.0)
+     - 1.61 / 1.61 (2.2 / 2.2)
+   * - ff 1.32 V -40 C
+     - 3.04 / 3.22 (13.8 / 13.9)
+     - 10.55 / 1.10 (13.8 / 16.3)
+     - 11.79 / 2.75 (26.0 / 27.2)
+     - 7.55 / 0.91 (8.6 / 8.5)
+     - 1.74 / 1.89 (1.8 / 1.8)
+     - 4.04 / 3.91 (6.1 / 6.1)
+     - 1.69 / 1.71 (2.3 / 2.3)
+
+A falling pass input reaches its 50% point early and then ends in a long tail,
+so its delay load is a third or less of its charge. A rising pass input stalls
+while its latch node is held low, so its load depends on the side state: the
+adder's A rises as 10.8 fF with B = 0 at tt and as 3.0 fF with B = 1. At ff the least side state is taken, which is why A rises there as
+3.0 fF. A gate input (XOR2 B, the inverter) draws its charge both before and
+after its 50% point through the gate to drain capacitance, so its fit lies 10%
+to 30% under the charge. The five corners took 7 min 21 s of wall time and
+42.4 core-minutes with tt and ss 125 C kept from an earlier run of the same
+decks, on 8 cores beside other work; tt alone took 13.2 core-minutes against
+12.5 for the first Liberty on the same machine.
+
 Block
 -----
 

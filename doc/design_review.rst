@@ -442,6 +442,122 @@ it until then.
        cross-check, wiring total and share at one point). The schematic run
        with its gap (build step 3, not yet named in the pending list).
 
+Review of the chain timing repair
+---------------------------------
+
+A four-bit carry ripple of extracted adders, timed in OpenSTA with the first
+Liberty and simulated in ngspice at commit 7e5dc62, showed that lib/ timed a
+chain of SRPL cells too fast. One reviewer then read the changed
+Characterisation section with short ngspice decks of the extracted adder and
+OpenSTA runs on edited copies of the sf -40 C Liberty, and showed findings 31
+to 35. The rows below give the repair of each, and the run that covers it. The
+chain bench figures are those of ``python -m attune.chain --rst doc/chain.rst``
+on the Liberty of this repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 12 30 7 25 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R
+     - Liberty times a carry ripple too fast
+     - The carry stage of the second adder (CI to CO) took 188 ps in
+       OpenSTA and 352 ps in ngspice at sf -40 C on the rising carry, and 21%
+       to 47% too little at the other sign-off corners, while the falling
+       carry matched within 3%. The slice has no carry chain, so the path
+       bench never saw it, and the adder's late derate of 1.404 did not cover
+       the 1.87 of this stage.
+     - high
+     - Every input is characterised behind the library's output stage, each
+       pin has a fitted rise and fall capacitance, every side state and every
+       complement input has arcs of its own, and a chain bench compares OpenSTA
+       with ngspice stage by stage at every sign-off corner.
+     - The spec rows chain_ratio_max and chain_ratio_min on the command bench
+       ``chain`` of ``signoff run``. The carry stages of the ripple now lie
+       within 0.98 to 1.01 at the late corners, except the last adder, whose
+       rising carry drives a pass input (finding 32 below). The rows that miss
+       stand in signoff/pending with their ratios.
+   * - 31
+     - Charge over VDD is the wrong load of a falling pass input
+     - At sf -40 C adder 2's CI drew 24.5 fC rising and 21.0 fC falling. An
+       adder's CO fell into the real pin in 210 ps and into the equal 19.5 fF
+       capacitor in 304 ps, 44% slow in OpenSTA, while the rising edge
+       matched.
+     - high
+     - Each pin edge has the capacitance into which the driver reaches the
+       pin's 50% point when it reaches it in the real pin, fitted over the
+       five ramps. A falling pass input reaches 50% early and ends in a long
+       tail, so its capacitance is small: the adder's CI falls as 2.7 fF
+       and rises as 21.2 fF at tt 27 C, where the charge over VDD is 23.4 and
+       19.9 fF.
+     - The unit tests of the fit (tests/test_char.py), including a hand
+       calculation at one point. At every corner ``attune char`` drives the adder's CI (A = 1,
+       B = 0) and its fitted capacitances at the 150 ps ramp and compares the
+       capacitor with the grid's interpolation within 3% or 2 ps; the real pin
+       and the capacitor are both in the corner's pins.json (at sf -40 C,
+       96.0 against 96.9 ps falling).
+   * - 32
+     - A pass-input arc depends on its driver
+     - Adder 2's CI to CO took 377 ps behind adder 1 and 275 ps behind an
+       ideal ramp of the same 178 ps slew. OpenSTA with per-edge
+       capacitances gave 261 ps, and the falling stage matched only because
+       this error and that of finding 31 cancelled.
+     - high
+     - Arcs are characterised with each pin driven by attune_inv_x1, whose
+       devices are those of every output stage of the library, fed by ramps
+       of 40 to 500 ps, and indexed by the slew that the driver gives into the
+       pin's fitted capacitance. Each delay runs from the real pin's 50%
+       point. The chain bench compares stages, not only paths. A rising pass
+       input still reaches 50% only once its complement has fallen at the
+       receiving latch (the adder's CO rises into the next adder's CI 89 ps
+       after CO_N falls, 115 ps later than into the fitted capacitance, at
+       ss -40 C), which no per-pin capacitance can hold.
+     - The chain bench at the five corners; the last adder of the ripple
+       (1.19 to 1.30 at the late corners) and the adder of the slice chain
+       (1.07 to 1.22) are listed misses of chain_ratio_max. ``signoff``
+       re-simulates each arc from an ideal source of one waveform, so the arcs
+       items of pass inputs differ and stand as 'tool:' rows in
+       signoff/pending.
+   * - 33
+     - OpenSTA does not apply receiver capacitance here
+     - With receiver_capacitance1 and 2 of 29.5 fF on XOR2 A, OpenSTA still
+       loaded the driving inverter with 7.1 fF under dmp_ceff_elmore and
+       ccs_ceff, while rise_capacitance of 29.5 fF gave 31.7 fF.
+     - medium
+     - Only rise_capacitance and fall_capacitance model a pin.
+     - tests/test_chain.py: tripling XOR2 A's fall_capacitance in a copy of
+       the sf -40 C Liberty moves OpenSTA's load on the driving inverter by
+       twice that value and its delay by more than 5%.
+   * - 34
+     - The ff bound points the unsafe way
+     - ff -40 C serves hold and the Verilog minimum delays, so a bound of at
+       most 25% slower accepts minimum delays 25% too long, and a table that
+       holds the slowest side state cannot give a fast minimum.
+     - medium
+     - At ff OpenSTA / ngspice lies between 0.80 and 1.05, the fitted
+       capacitance is the least over the side states, and each side state is
+       a timing group under its own when.
+     - tests/test_chain.py (the early bound in its own sense) and
+       tests/test_char.py (the largest capacitance late and the least early,
+       in both orders). The Verilog minimum takes the least of the when
+       groups. At ff the chain bench gives 0.76 to 1.17, listed in
+       signoff/pending.
+   * - 35
+     - The 5% bound and the 1.05 derate threshold disagree
+     - 100 ps in ngspice against 95.1 ps in OpenSTA passed a bound of 5%
+       fast, but its derate of 1.0515 was a listed miss.
+     - low
+     - Both are one ratio: at the late corners ngspice / OpenSTA lies between
+       0.80 and 1.05, and a late derate above 1.05 is a listed miss.
+     - tests/test_chain.py (1.051 outside, 1.049 within) and
+       tests/test_timing.py (a late derate of 1.051 listed as a miss, 1.049
+       not). doc/timing.rst lists the misses of the last ``make timing``.
+
 Cases of the second review
 --------------------------
 

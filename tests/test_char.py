@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -81,16 +82,22 @@ def test_command_line_errors(capsys, tmp_path):
     assert main(["attune_inv_x1", "--corner", "tt", "--temp", "27", "--extracted", str(tmp_path),
                  "--out", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
     error = capsys.readouterr().err
-    assert "attune_inv_x1 tt_1p20V_27C" in error and str(tmp_path / "attune_inv_x1.spice") in error
+    assert "no extracted netlist of the driver" in error and str(tmp_path / "attune_inv_x1.spice") in error
+    extracted = schematic_folder(tmp_path, "attune_inv_x1")
+    assert main(["attune_srpl_xor2_x1", "--corner", "tt", "--temp", "27", "--extracted", str(extracted),
+                 "--out", str(tmp_path), "--runs", str(tmp_path / "runs")]) == 1
+    error = capsys.readouterr().err
+    assert "attune_srpl_xor2_x1 tt_1p20V_27C" in error and str(extracted / "attune_srpl_xor2_x1.spice") in error
     assert list(tmp_path.glob("*.lib")) == []
 
 
 @pytest.mark.parametrize("mode, message", [("stalled", r"ngspice.log:1: doAnalyses: TRAN:  Timestep too small"),
-                                           ("short", r"char.txt: ends at 2.000 ns, before 9 ns")])
+                                           ("short", r"char.txt: ends at 2.000 ns, before 7 ns")])
 def test_ngspice_that_stops_early(tmp_path, monkeypatch, mode, message):
     monkeypatch.setenv("FAKE_NGSPICE", mode)
     cell = load_cell("attune_inv_x1")
-    runs = char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path, None)
+    runs = [run for run in char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path, None)
+            if run.kind == "arc"]
     with pytest.raises(CharError, match="attune_inv_x1 tt_1p20V_27C arc a: .*" + message):
         char.simulate(runs[0], str(CASES / "fake_ngspice_stops.py"), char.kit_init())
     assert not (runs[0].folder / "result.json").exists()
@@ -125,99 +132,208 @@ def test_slew_and_delay_by_hand():
     assert measured["slew_ns"] == pytest.approx(0.3)
 
 
-def figures(delay, charge):
+GRID_SLOPE = (1.5, 1.7, 2.0, 2.6, 3.5)
+
+
+def fake_grid(offset=0.01):
+    # the driver into each grid capacitor: delay and slew rise linearly with the capacitance (ns per pF)
+    grid = []
+    for i, slope in enumerate(GRID_SLOPE):
+        row = []
+        for capacitance in char.GRID_PF:
+            delay = offset * (i + 1) + slope * capacitance
+            row.append({edge: {"delay_ns": delay * (1 if edge == "rise" else 0.8), "slew_ns": 2 * delay}
+                        for edge in ("rise", "fall")})
+        grid.append(row)
+    return grid
+
+
+def pin_delay(grid, capacitance_pf, edge="rise"):
+    return {i: char.grid_figure(grid, i, edge, "delay_ns", capacitance_pf) for i in range(len(char.RAMPS_NS))}
+
+
+def test_fit_finds_the_capacitance():
+    grid = fake_grid()
+    for farads in (0.0031, 0.0105, 0.05):
+        capacitance, error = char.fit(grid, "rise", pin_delay(grid, farads))
+        assert capacitance == pytest.approx(farads, abs=2 * char.FIT_STEP_PF)
+        assert error < 1e-3
+    capacitance, _ = char.fit(grid, "fall", pin_delay(grid, 0.007, "fall"))
+    assert capacitance == pytest.approx(0.007, abs=2 * char.FIT_STEP_PF)
+
+
+def test_fit_beyond_the_grid():
+    grid = fake_grid()
+    with pytest.raises(CharError, match="lies at the end of the driver's capacitor grid"):
+        char.fit(grid, "rise", {i: delay * 3 for i, delay in pin_delay(grid, char.GRID_PF[-1]).items()})
+    with pytest.raises(CharError, match="no driver delay"):
+        char.fit(grid, "rise", {})
+
+
+def test_fit_by_hand():
+    # one ramp: 10 ps plus 2 ns per pF, so a 40 ps delay is 15 fF
+    grid = [[{"rise": {"delay_ns": 0.01 + 2 * c, "slew_ns": 0.02 + 4 * c}} for c in char.GRID_PF]]
+    capacitance, _ = char.fit(grid, "rise", {0: 0.04})
+    assert capacitance == pytest.approx(0.015, abs=2 * char.FIT_STEP_PF)
+    assert char.grid_figure(grid, 0, "rise", "slew_ns", capacitance) == pytest.approx(0.08, abs=1e-4)
+
+
+def arc_figures(cell, arc, grid, capacitance, delay=0.2, charge=1e-15):
+    """Measured figures of one arc run whose pins take the driver's delay into capacitance (pF)."""
     points = {}
-    for i in range(len(char.SLEWS_NS)):
+    related = [arc.pin] + ([cell.complement(arc.pin)] if cell.complement(arc.pin) else [])
+    for i in range(len(char.RAMPS_NS)):
         for j in range(len(char.LOADS_PF)):
-            points[f"{i}{j}"] = {
-                "rise": {"outputs": {"Y": {"delay_ns": delay, "slew_ns": delay / 2, "rising": True}},
-                         "energy_j": 1e-15, "charge_c": {"A": charge}},
-                "fall": {"outputs": {"Y": {"delay_ns": delay / 3, "slew_ns": delay / 4, "rising": False}},
-                         "energy_j": 2e-15, "charge_c": {"A": -charge}},
-            }
+            entry = {}
+            for edge in ("rise", "fall"):
+                pins = {}
+                for pin in related:
+                    rising = (edge == "rise") == (pin == arc.pin)
+                    driven = char.grid_figure(grid, i, "rise" if rising else "fall", "delay_ns", capacitance)
+                    pins[pin] = {"t50_ns": 1.0 + driven, "delay_ns": driven, "slew_ns": 0.05, "charge_c": charge}
+                outputs = {}
+                for output, sense in arc.senses:
+                    rising = (edge == "rise") == (sense == "positive_unate")
+                    outputs[output] = {"t50_ns": 1.0 + delay * (1 + 0.1 * i + 0.01 * j), "slew_ns": delay / 2,
+                                       "rising": rising, "delay_ns": 0.0}
+                entry[edge] = {"pins": pins, "outputs": outputs, "energy_j": 1e-15}
+            points[f"{i}{j}"] = entry
     return {"points": points}
 
 
 class FakeRun:
-    def __init__(self, arc):
-        self.kind = "arc"
+    def __init__(self, arc, kind="arc"):
+        self.kind = kind
         self.arc = arc
+        self.label = f"case {arc.label if arc else kind}"
 
 
-@pytest.mark.parametrize("order", [(0.3, 0.5), (0.5, 0.3)])
-def test_slowest_side_state_and_largest_charge_in_both_orders(order):
+@pytest.mark.parametrize("order", [(0.003, 0.011), (0.011, 0.003)])
+@pytest.mark.parametrize("early", [False, True])
+def test_side_states_give_the_largest_late_and_the_least_early(order, early):
     cell = load_cell("attune_srpl_xor2_x1")
+    grid = fake_grid()
+    corner = Corner("ff" if early else "ss", -40, 1.32 if early else 1.08)
     first = Arc("A", (("B", 0),), (("Y", "positive_unate"),))
-    second = Arc("A", (("B", 1),), (("Y", "positive_unate"),))
-    measured = [(FakeRun(first), figures(order[0], order[0] * 1e-14)), (FakeRun(second), figures(order[1], order[1] * 1e-14))]
-    tables = collect(cell, TT, measured)
-    group = tables.groups[("A", "Y", "positive_unate")]
-    assert group["sides"] == [{"B": 0}, {"B": 1}]
-    assert group["tables"]["cell_rise"][2][3] == 0.5
-    assert group["tables"]["fall_transition"][0][0] == pytest.approx(0.125)
-    assert tables.capacitance[("A", "rise")] == pytest.approx(0.5e-14 / 1.2)
+    second = Arc("A", (("B", 1),), (("Y", "negative_unate"),))
+    measured = [(FakeRun(first), arc_figures(cell, first, grid, order[0])),
+                (FakeRun(second), arc_figures(cell, second, grid, order[1]))]
+    tables = collect(cell, corner, measured, grid)
+    expected = min(order) if early else max(order)
+    assert tables.capacitance[("A", "rise")] == pytest.approx(expected * 1e-12, abs=2e-17)
+    assert tables.capacitance[("A_N", "fall")] == pytest.approx(expected * 1e-12, abs=2e-17)
+    # each side state keeps its own group, the complement's with the opposite sense
+    assert set(tables.groups) == {("A", "Y", "positive_unate", (("B", 0),)), ("A", "Y", "negative_unate", (("B", 1),)),
+                                  ("A_N", "Y", "negative_unate", (("B", 0),)), ("A_N", "Y", "positive_unate", (("B", 1),))}
+
+
+def test_tables_run_from_the_real_pin_and_index_on_the_fitted_capacitance():
+    cell = load_cell("attune_srpl_xor2_x1")
+    grid = fake_grid()
+    arc = Arc("A", (("B", 0),), (("Y", "positive_unate"),))
+    tables = collect(cell, TT, [(FakeRun(arc), arc_figures(cell, arc, grid, 0.006))], grid)
+    group = tables.groups[("A", "Y", "positive_unate", (("B", 0),))]
+    driven = char.grid_figure(grid, 2, "rise", "delay_ns", 0.006)
+    assert group["tables"]["cell_rise"][2][3] == pytest.approx(0.2 * 1.23 - driven, abs=1e-4)
+    assert group["index"]["rise"][2] == pytest.approx(char.grid_figure(grid, 2, "rise", "slew_ns", 0.006), abs=1e-4)
+    assert all(second > first for first, second in zip(group["index"]["rise"], group["index"]["rise"][1:]))
+    # only the primary pin carries internal power, so a pair's energy is counted once
+    assert "rise_power" in group["tables"]
+    assert "rise_power" not in tables.groups[("A_N", "Y", "negative_unate", (("B", 0),))]["tables"]
+
+
+@pytest.mark.parametrize("factor, fails", [(1.029, False), (1.031, True), (0.971, False), (0.969, True)])
+def test_check_point_just_past_its_tolerance(factor, fails):
+    predicted = {"delay_ns": 0.2, "slew_ns": 0.3}
+    simulated = {"delay_ns": 0.2 * factor, "slew_ns": 0.3}
+    if fails:
+        with pytest.raises(CharError, match="gives a rise delay"):
+            char.compare("case", "rise", simulated, predicted)
+    else:
+        char.compare("case", "rise", simulated, predicted)
+    # below 2 ps / 3% the absolute bound holds
+    char.compare("case", "rise", {"delay_ns": 0.0215, "slew_ns": 0.3}, {"delay_ns": 0.02, "slew_ns": 0.3})
+
+
+def inverter_tables(corner, delay):
+    cell = load_cell("attune_inv_x1")
+    grid = fake_grid()
+    arc = Arc("A", (), (("Y", "negative_unate"),))
+    tables = collect(cell, corner, [(FakeRun(arc), arc_figures(cell, arc, grid, 0.002, delay))], grid)
+    tables.leakage = [({"A": 0}, 1e-11), ({"A": 1}, 2e-11)]
+    tables.driver = "attune_inv_x1"
+    tables.waveform = [[0.0, 0.01], [0.6, 0.2], [1.1, 0.5], [1.6, 0.8], [2.5, 0.99]]
+    return tables
 
 
 def test_liberty_is_not_half_written(tmp_path):
-    cell = load_cell("attune_inv_x1")
-    run = FakeRun(Arc("A", (), (("Y", "negative_unate"),)))
-    tables = collect(cell, TT, [(run, figures(0.1, 1e-15))])
-    tables.leakage = [({"A": 0}, 1e-11), ({"A": 1}, 2e-11)]
+    tables = inverter_tables(TT, 0.1)
     path = tmp_path / "attune_tt_1p20V_27C.lib"
     liberty.write(path, TT, [tables], {"attune_inv_x1": 1.0})
-    assert path.read_text().splitlines()[0].startswith("/* written by python -m attune.char")
-    tables.groups[("A", "Y", "negative_unate")]["tables"]["cell_rise"][4][4] = None
+    text = path.read_text()
+    assert text.splitlines()[0].startswith("/* written by python -m attune.char")
+    assert 'driver_waveform_rise : "attune_output_stage"' in text and "normalized_driver_waveform" in text
+    tables.groups[("A", "Y", "negative_unate", ())]["tables"]["cell_rise"][4][4] = None
     path.unlink()
     with pytest.raises(liberty.LibertyError, match="cell_rise: a table point was not measured"):
         liberty.write(path, TT, [tables], {"attune_inv_x1": 1.0})
     assert list(tmp_path.iterdir()) == []
 
 
+def test_liberty_refuses_an_index_that_does_not_rise(tmp_path):
+    tables = inverter_tables(TT, 0.1)
+    group = tables.groups[("A", "Y", "negative_unate", ())]
+    group["index"]["rise"] = (0.02, 0.05, 0.04, 0.1, 0.2)
+    with pytest.raises(liberty.LibertyError, match="does not rise"):
+        liberty.write(tmp_path / "x.lib", TT, [tables], {"attune_inv_x1": 1.0})
+
+
 def test_inverter_at_tt(tmp_path):
-    # a real run of the smallest cell on its schematic: the table rises with load and with input slew
+    # a real run of the smallest cell on its schematic, behind itself: the table rises with load and slew
     cell = load_cell("attune_inv_x1")
     extracted = schematic_folder(tmp_path, cell.name)
     tables = char.characterise([cell], TT, 2, extracted, tmp_path / "runs", echo=lambda text: None)[0]
-    rise = tables.groups[("A", "Y", "negative_unate")]["tables"]["cell_rise"]
+    group = tables.groups[("A", "Y", "negative_unate", ())]
+    rise = group["tables"]["cell_rise"]
     assert all(row[j] < row[j + 1] for row in rise for j in range(len(row) - 1))
     assert all(rise[i][4] < rise[i + 1][4] for i in range(len(rise) - 1))
     assert 1e-15 < tables.capacitance[("A", "rise")] < 5e-15
+    # the single-point check drove the pin and its capacitance; a gate input is a capacitor, so they agree
+    check = tables.check
+    for edge in ("rise", "fall"):
+        assert check[edge]["pin"]["delay_ns"] == pytest.approx(check[edge]["capacitor"]["delay_ns"], rel=0.05)
 
 
 def test_liberty_reads_back(tmp_path):
     # the written library, read by liberty-parser, holds the measured tables at their points
     from attune.corners import load
     cell = load_cell("attune_srpl_xor2_x1")
-    measured = []
-    for arc in arcs(cell):
-        scale = 1 + 0.1 * len(measured)
-        measured.append((FakeRun(arc), figures(0.2 * scale, 1e-15)))
-    for run, values in measured:
-        for entry in values["points"].values():
-            for edge in entry.values():
-                edge["outputs"] = {output: dict(edge["outputs"]["Y"], rising=(edge is entry["rise"]) == (sense == "positive_unate"))
-                                   for output, sense in run.arc.senses}
-                edge["charge_c"] = {run.arc.pin: 1e-15, cell.complement(run.arc.pin): -1e-15}
-    tables = collect(cell, TT, measured)
+    grid = fake_grid()
+    measured = [(FakeRun(arc), arc_figures(cell, arc, grid, 0.002 + 0.001 * index)) for index, arc in enumerate(arcs(cell))]
+    tables = collect(cell, TT, measured, grid)
     tables.leakage = [(state, 1e-10) for state in cell.states()]
+    tables.driver = "attune_inv_x1"
     path = tmp_path / "attune_tt_1p20V_27C.lib"
     liberty.write(path, TT, [tables], {"attune_srpl_xor2_x1": 19.3536})
     library = load(path)
     assert library.name == "attune_tt_1p20V_27C" and library.cells == ("attune_srpl_xor2_x1",)
-    # each output has a positive and a negative group from A and from B, each with its side state
     found = {(arc.pin, arc.related, arc.sense, arc.when) for arc in library.arcs}
     assert ("Y", "A", "positive_unate", "!B&B_N") in found and ("Y", "A", "negative_unate", "B&!B_N") in found
-    assert len(found) == 8
+    assert ("Y", "A_N", "negative_unate", "!B&B_N") in found and ("Y_N", "B_N", "negative_unate", "A&!A_N") in found
+    # two outputs, four related pins, two side states each
+    assert len(found) == 16
     first = [arc for arc in library.arcs if (arc.pin, arc.related, arc.when) == ("Y", "A", "!B&B_N")][0]
-    group = tables.groups[("A", "Y", "positive_unate")]
-    assert first.tables["cell_rise"].at(2, 2) == pytest.approx(group["tables"]["cell_rise"][2][2], rel=1e-5)
-    assert first.tables["cell_rise"].slews == char.SLEWS_NS and first.tables["cell_rise"].loads == char.LOADS_PF
+    group = tables.groups[("A", "Y", "positive_unate", (("B", 0),))]
+    assert first.tables["cell_rise"].at(2, 2) == pytest.approx(group["tables"]["cell_rise"][2][2], rel=1e-4)
+    assert first.tables["cell_rise"].slews == pytest.approx(group["index"]["rise"], rel=1e-5)
+    assert first.tables["cell_rise"].loads == char.LOADS_PF
 
 
 def test_truth_bench_at_max_capacitance(tmp_path, monkeypatch):
     # the largest load goes on every output of the tested adders only, and a state that differs fails the corner
     folder = schematic_folder(tmp_path, "attune_srpl_fa_x1")
     schematic_folder(tmp_path, "attune_srpl_in_x1")
+    schematic_folder(tmp_path, "attune_inv_x1")
     cell = load_cell("attune_srpl_fa_x1")
     run = char.truth_run(cell, TT, folder, tmp_path / "runs", "")
     loads = [line for line in run.deck.splitlines() if line.startswith("cmax_")]
@@ -231,7 +347,7 @@ def test_truth_bench_at_max_capacitance(tmp_path, monkeypatch):
             if each.kind == "truth":
                 results[each] = {"figures": {"mismatches": 2}, "cpu_s": 0.0, "kept": False}
             else:
-                results[each] = {"figures": figures(0.1, 1e-15), "cpu_s": 0.0, "kept": False}
+                results[each] = {"figures": {}, "cpu_s": 0.0, "kept": False}
         return results
 
     monkeypatch.setattr(char, "run_all", fake_run_all)
@@ -248,13 +364,50 @@ def test_every_temperature_writes_the_chosen_one(tmp_path, monkeypatch, process,
     # without --temp, every temperature is characterised and only the slowest (the fastest for ff) reaches --out
     def fake(cells, each, jobs, extracted, runs):
         delay = 0.3 if each.temp == slowest else 0.2 + 0.001 * each.temp / 125
-        run = FakeRun(Arc("A", (), (("Y", "negative_unate"),)))
-        tables = collect(cells[0], each, [(run, figures(delay, 1e-15))])
-        tables.leakage = [({"A": 0}, 1e-11), ({"A": 1}, 1e-11)]
-        return [tables]
+        return [inverter_tables(each, delay)]
 
     monkeypatch.setattr(char, "characterise", fake)
     out = tmp_path / "lib"
     assert main(["attune_inv_x1", "--corner", process, "--out", str(out), "--runs", str(tmp_path / "runs")]) == 0
-    assert [path.name for path in out.iterdir()] == [expected]
+    assert sorted(path.name for path in out.iterdir()) == sorted([expected, expected.replace(".lib", ".pins.json")])
     assert len(list((tmp_path / "runs" / "lib").glob("*.lib"))) == 3
+
+
+def test_driver_waveform_by_hand():
+    # 10% at 0.5 and 20% at 0.8 give 0% at 0.2; 90% at 2.0 and 99% at 2.9 give 100% at 3.0
+    shape = [[0.5, 0.1], [0.8, 0.2], [1.5, 0.5], [2.0, 0.9], [2.9, 0.99]]
+    full = liberty.full_swing(shape)
+    assert full[0] == [0.0, 0.0] and full[1] == [pytest.approx(0.3, abs=1e-4), 0.1]
+    assert full[-1] == [pytest.approx(2.8, abs=1e-4), 1.0]
+    with pytest.raises(liberty.LibertyError, match="does not rise"):
+        liberty.full_swing([[0.5, 0.0], [0.8, 0.2], [2.9, 0.99]])
+    with pytest.raises(liberty.LibertyError, match="does not rise"):
+        liberty.full_swing([[0.8, 0.1], [0.5, 0.2], [2.9, 0.99], [3.0, 0.995]])
+
+
+def test_signoff_waveform_is_the_typical_liberty_one():
+    # the waveform that signoff re-simulates the arcs with is the one that the typical Liberty records
+    import tomllib
+    configured = tomllib.loads((ROOT / "signoff" / "attune.toml").read_text())["models"]["waveform"]
+    text = (ROOT / "lib" / "attune_tt_1p20V_27C.lib").read_text()
+    group = text[text.index("normalized_driver_waveform"):]
+    index_1 = [float(value) for value in re.search(r'index_1 \("([^"]+)"\)', group).group(1).split(",")]
+    shares = [float(value) for value in re.search(r'index_2 \("([^"]+)"\)', group).group(1).split(",")]
+    first = [float(value) for value in re.search(r'values \( \\\s*"([^"]+)"', group).group(1).split(",")]
+    assert [share for _, share in configured] == pytest.approx(shares)
+    assert [time for time, _ in configured] == pytest.approx([time / index_1[0] for time in first], abs=2e-3)
+
+
+def test_index_spread_over_a_heavy_pin():
+    # CI at ss 125 C: the first three points within 0.2 ps merge, and the index is spaced anew
+    index = (0.1878, 0.1878, 0.1880, 0.1979, 0.2432)
+    table = [[0.1527 - 0.001 * i] * 5 for i in range(5)]
+    new, (resampled,) = char.spread(index, [table])
+    assert new[0] == pytest.approx((0.1878 + 0.1878 + 0.1880) / 3) and new[-1] == pytest.approx(0.2432)
+    assert all(second > first for first, second in zip(new, new[1:]))
+    assert resampled[0][0] == pytest.approx(0.1527 - 0.001) and resampled[-1][3] == pytest.approx(0.1527 - 0.004)
+    # an index that rises by the step everywhere is kept, and one that never spreads is refused
+    kept = (0.03, 0.045, 0.08, 0.14, 0.25)
+    assert char.spread(kept, [table]) == (kept, [table])
+    with pytest.raises(CharError, match="does not spread"):
+        char.spread((0.1, 0.1, 0.1, 0.101, 0.102), [table])

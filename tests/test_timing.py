@@ -71,3 +71,24 @@ def test_early_derate_above_one_is_refused():
 def test_missing_liberty(tmp_path):
     with pytest.raises(TimingError, match=f"{tmp_path}/attune_ss_1p08V_m40C.lib: no Liberty for the timing corner"):
         timing.liberty_of("ss_1p08V_m40C", tmp_path)
+
+
+def test_previous_derates(tmp_path):
+    from attune.timing import previous_derates, write_rst
+    assert previous_derates(tmp_path / "none.rst") == {}
+    garbled = tmp_path / "garbled.rst"
+    garbled.write_text("Block timing\n\nDerates, applied to each cell's delays:\n\n   * - Cell\n     - Late\n")
+    with pytest.raises(TimingError, match="no row that reads as cell, late and early"):
+        previous_derates(garbled)
+    garbled.write_text("Block timing\n")
+    with pytest.raises(TimingError, match="no derate table"):
+        previous_derates(garbled)
+    # a report written with an earlier table reads back as its own derates, not the earlier ones
+    path = tmp_path / "timing.rst"
+    write_rst(path, {}, {"attune_srpl_fa_x1": (1.051, 0.97)}, {"run": 1.0}, "",
+              {"attune_srpl_fa_x1": (1.404, 1.0)})
+    text = path.read_text()
+    assert previous_derates(path) == {"attune_srpl_fa_x1": (1.051, 0.97)}
+    assert "listed misses: attune_srpl_fa_x1 (1.051)" in text and "1.404" in text
+    write_rst(path, {}, {"attune_srpl_fa_x1": (1.049, 1.0)}, {"run": 1.0}, "")
+    assert "listed misses: none" in path.read_text()

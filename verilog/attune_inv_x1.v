@@ -8,7 +8,7 @@ module attune_inv_x1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.070928:0.094474:0.127123, 0.06815:0.088196:0.120128);
+        (A => Y) = (0.041018:0.060108:0.085568, 0.040034:0.057405:0.083262);
     endspecify
 endmodule
 `endcelldefine
