@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from attune import pathbench
-from attune.bench import ROOT, BenchError, read_table
+from attune.bench import ROOT
 from attune.corners import CORNERS
 from attune.tables import write_atomic
 
@@ -219,11 +219,11 @@ def judge(records, early, low=LOW, high=HIGH):
 
 def run_corner(corner_name, work, lib=LIB, extracted=EXTRACTED, header=None, jobs=1, ngspice="ngspice", echo=print):
     """Every chain at one corner: OpenSTA with lib/, ngspice on the extracted cells, stage by stage."""
-    from attune.timing import corner_of
+    from attune.timing import TimingError, corner_of
 
     try:
         corner = corner_of(corner_name)
-    except Exception as error:
+    except TimingError as error:
         raise ChainError(str(error)) from None
     liberty = Path(lib) / f"attune_{corner_name}.lib"
     if not liberty.is_file():
@@ -242,14 +242,14 @@ def run_corner(corner_name, work, lib=LIB, extracted=EXTRACTED, header=None, job
                 write_atomic(folder / f"{edge}.txt", text)
                 entries, delays = pathbench.points_from_report(folder / f"{edge}.txt", setup.block)
                 paths[edge] = (pathbench.points_of(entries), delays)
-            points = paths["rise"][0]
-            pathbench.check_points(points, setup.block)
-            vector = {port: level for port, level in chain.held.items()}
+            for each in paths.values():
+                pathbench.check_points(each[0], setup.block)
             check_sensitized(setup, chain, paths)
+            points = paths["rise"][0]
             saved = sorted(set(pathbench.instance_nodes(setup, sorted({p.instance for edge in paths
                                                                         for p in paths[edge][0] if p.instance}))
                                + [setup.nodes.name(("net", chain.start)), setup.nodes.name(("net", chain.end))]))
-            deck = pathbench.slice_deck(setup, points[0], vector, saved, corner)
+            deck = pathbench.slice_deck(setup, points[0], dict(chain.held), saved, corner)
             if header:
                 deck = own_header(deck, header)
         except pathbench.PathBenchError as error:
