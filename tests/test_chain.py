@@ -6,7 +6,7 @@ import pytest
 
 from attune import chain, pathbench
 from attune.chain import CHAINS, ChainError, judge, reports, stages
-from attune.wiring import schematic_netlist
+from test_pathbench import schematics
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -106,14 +106,6 @@ def test_garbled_path_report(tmp_path):
     report.write_text("Startpoint: a (input port)\n  0.1000 0.0000 0.0000 ^ nowhere/A (attune_inv_x1)\n")
     with pytest.raises(pathbench.PathBenchError, match="nowhere/A is not a pin"):
         pathbench.points_from_report(report, block)
-
-
-def schematics(tmp_path):
-    folder = tmp_path / "extracted"
-    folder.mkdir(exist_ok=True)
-    for cell in CELLS:
-        (folder / f"{cell}.spice").write_text(schematic_netlist(cell))
-    return folder
 
 
 @pytest.mark.parametrize("name", sorted(CHAINS))
