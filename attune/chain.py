@@ -6,7 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from attune import pathbench
@@ -35,13 +35,15 @@ class ChainError(Exception):
 @dataclass(frozen=True)
 class Chain:
     """A chain of library cells as a block connects them. The start port drives a launch inverter, whose
-    output is the first pin timed; held ports stay at their level, and the end port is the last net."""
+    output is the first pin timed; held ports stay at their level, and the end port is the last net.
+    OpenSTA reports the latest path, or the latest through every pin of through."""
     name: str
     about: str
     start: str
     held: dict
     end: str
     instances: tuple
+    through: tuple = ()
 
     def verilog(self):
         ports = [self.start, *self.held, self.end]
@@ -114,7 +116,15 @@ def slice_chain():
                  "a", {"b": 0, "ci": 0}, "y", tuple(instances))
 
 
-CHAINS = {chain.name: chain for chain in (ripple(), xor_chain(), sum_chain(), slice_chain())}
+def carry_chain():
+    # the ripple through the true carry rail, whose rising edge drives each next adder's CI: OpenSTA's
+    # latest path takes the complement rail, and this one puts the rising carry of the first Liberty's
+    # review case on the path
+    return replace(ripple(), name="carry", about="the carry ripple through CI of every adder",
+                   through=("fa1/CI", "fa2/CI", "fa3/CI"))
+
+
+CHAINS = {chain.name: chain for chain in (ripple(), carry_chain(), xor_chain(), sum_chain(), slice_chain())}
 
 
 # OpenSTA
@@ -125,8 +135,9 @@ def sta_script(chain, liberty, netlist, edges=("rise", "fall")):
              f"set_load {pathbench.OUTPUT_LOAD_PF} [get_ports {chain.end}]"]
     lines += [f"set_case_analysis {level} [get_ports {port}]" for port, level in chain.held.items()]
     for edge in edges:
+        through = "".join(f" -through [get_pins {pin}]" for pin in chain.through)
         lines += [f'puts "attune-chain {edge}"',
-                  f"report_checks -{edge}_from [get_ports {chain.start}] -to [get_ports {chain.end}] "
+                  f"report_checks -{edge}_from [get_ports {chain.start}]{through} -to [get_ports {chain.end}] "
                   "-unconstrained -format full -fields {slew cap input_pins} -digits 4"]
     lines.append('puts "attune-chain done"')
     return "\n".join(lines) + "\n"

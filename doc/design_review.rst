@@ -478,10 +478,14 @@ on the Liberty of this repair.
        complement input has arcs of its own, and a chain bench compares OpenSTA
        with ngspice stage by stage at every sign-off corner.
      - The spec rows chain_ratio_max and chain_ratio_min on the command bench
-       ``chain`` of ``signoff run``. The carry stages of the ripple now lie
-       within 0.98 to 1.01 at the late corners, except the last adder, whose
-       rising carry drives a pass input (finding 32 below). The rows that miss
-       stand in signoff/pending with their ratios.
+       ``chain`` of ``signoff run``. OpenSTA's latest ripple path, which runs
+       through the complement rail, now lies within 0.94 to 1.07 of ngspice,
+       and its carry stages within 0.98 to 1.04 but for the last (1.19 to
+       1.30), whose rising carry ends the path. The rising carry itself (the
+       carry chain, through CI of every adder) is still too fast: 265 ps
+       against 419 ps at ss -40 C and 249 against 352 ps at sf -40 C (finding
+       32 below). The rows that miss stand in signoff/pending with their
+       ratios.
    * - 31
      - Charge over VDD is the wrong load of a falling pass input
      - At sf -40 C adder 2's CI drew 24.5 fC rising and 21.0 fC falling. An
@@ -517,9 +521,10 @@ on the Liberty of this repair.
        receiving latch (the adder's CO rises into the next adder's CI 89 ps
        after CO_N falls, 115 ps later than into the fitted capacitance, at
        ss -40 C), which no per-pin capacitance can hold.
-     - The chain bench at the five corners; the last adder of the ripple
-       (1.19 to 1.30 at the late corners) and the adder of the slice chain
-       (1.07 to 1.22) are listed misses of chain_ratio_max. ``signoff``
+     - The chain bench at the five corners; the rising carry of the carry
+       chain (1.42 to 1.58 at the late corners, 0.54 at ff), the last adder of
+       the ripple (1.19 to 1.30) and the adder of the slice chain (1.07 to
+       1.22) are listed misses of chain_ratio_max and chain_ratio_min. ``signoff``
        re-simulates each arc from an ideal source of one waveform, so the arcs
        items of pass inputs differ and stand as 'tool:' rows in
        signoff/pending.
@@ -545,7 +550,7 @@ on the Liberty of this repair.
      - tests/test_chain.py (the early bound in its own sense) and
        tests/test_char.py (the largest capacitance late and the least early,
        in both orders). The Verilog minimum takes the least of the when
-       groups. At ff the chain bench gives 0.76 to 1.17, listed in
+       groups. At ff the chain bench gives 0.54 to 1.17, listed in
        signoff/pending.
    * - 35
      - The 5% bound and the 1.05 derate threshold disagree

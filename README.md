@@ -56,7 +56,7 @@ Every side state is a timing group of its own under its `when`, so that a minimu
 
 ## Chain bench
 
-`python -m attune.chain` times chains of library cells as a block connects them, in OpenSTA with lib/ and in ngspice on the extracted netlists, stage by stage and whole. The chains are a carry ripple of four adders from CI to CO (A = 1, B = 0, every sum and the last carry into a further adder's pass input), four XOR2 through A, three adders each feeding its sum into the next adder's A, and a bit of the slice (input cell, XOR2 through A, adder A to S_N and the output inverter). Each starts at a port that drives a launch inverter, whose output is the first pin timed, and the held inputs reach their cells through input cells. OpenSTA holds the same levels with set_case_analysis, so each stage takes the arc of its own side state. At the late corners ngspice / OpenSTA of every stage and path must lie between 0.80 and 1.05, and at ff -40 C, which serves hold and the Verilog minimum delays, OpenSTA / ngspice must. `signoff` runs the bench at each sign-off corner as the command bench `chain`, with the spec rows chain_ratio_max and chain_ratio_min, and a row that misses is listed in signoff/pending with its ratio. doc/chain.rst holds the tables of the last full run.
+`python -m attune.chain` times chains of library cells as a block connects them, in OpenSTA with lib/ and in ngspice on the extracted netlists, stage by stage and whole. The chains are a carry ripple of four adders from CI to CO (A = 1, B = 0, every sum and the last carry into a further adder's pass input), timed on OpenSTA's latest path and again through CI of every adder (the chain `carry`), four XOR2 through A, three adders each feeding its sum into the next adder's A, and a bit of the slice (input cell, XOR2 through A, adder A to S_N and the output inverter). Each starts at a port that drives a launch inverter, whose output is the first pin timed, and the held inputs reach their cells through input cells. OpenSTA holds the same levels with set_case_analysis, so each stage takes the arc of its own side state. At the late corners ngspice / OpenSTA of every stage and path must lie between 0.80 and 1.05, and at ff -40 C, which serves hold and the Verilog minimum delays, OpenSTA / ngspice must. `signoff` runs the bench at each sign-off corner as the command bench `chain`, with the spec rows chain_ratio_max and chain_ratio_min, and a row that misses is listed in signoff/pending with its ratio. doc/chain.rst holds the tables of the last full run.
 
 ## Block
 
