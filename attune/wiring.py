@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import math
+import os
 import sys
 import textwrap
 import time
@@ -482,6 +483,21 @@ def report(cells, extracted=EXTRACTED, out=OUT, jobs=JOBS, ngspice="ngspice", ro
          f"{time.monotonic() - started:.0f} s here")
 
 
+# command bench
+
+def bench_figures(cell):
+    name = os.environ.get("SIGNOFF_NETLIST")
+    if not name:
+        raise WiringError("SIGNOFF_NETLIST is not set; signoff sets it for a command bench")
+    path = Path(name)
+    if not path.is_file():
+        raise WiringError(f"{path}: the netlist named by SIGNOFF_NETLIST does not exist")
+    netlist = read_netlist(path, cell)
+    if not netlist.capacitors:
+        raise WiringError(f"{path}: subcircuit {cell} holds no capacitor, so its wiring was not extracted")
+    return {"wiring_fF": netlist.wiring * 1e15}
+
+
 # reference table
 
 def read_summary(path):
@@ -570,7 +586,8 @@ def main(argv=None):
                                      description="wiring capacitance of the SRPL cells and the delay and energy "
                                                  "that it costs on their benches")
     parser.add_argument("targets", nargs="+",
-                        help="cells, core for the three SRPL cells, or rst to write doc/wiring.rst from the report")
+                        help="cells, core for the three SRPL cells, rst to write doc/wiring.rst from the report, or "
+                             "bench CELL to print the wiring of CELL in $SIGNOFF_NETLIST for signoff")
     parser.add_argument("-j", "--jobs", type=int, default=JOBS, help="ngspice runs at once")
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--out", default=str(OUT))
@@ -580,7 +597,14 @@ def main(argv=None):
         parser.error("-j must be at least 1")
 
     try:
-        if args.targets == ["rst"]:
+        if args.targets[0] == "bench":
+            if len(args.targets) != 2:
+                parser.error("bench takes exactly one cell")
+            for name, value in bench_figures(args.targets[1]).items():
+                print(f"{name} = {value:.6g}")
+        elif "bench" in args.targets:
+            parser.error("bench comes first and takes one cell")
+        elif args.targets == ["rst"]:
             write_rst(Path(args.out) / "report.md")
             print(f"wrote {RST}")
         elif "rst" in args.targets:

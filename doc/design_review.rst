@@ -413,14 +413,16 @@ it until then.
      - The spec rows fa_delay_tt, fa_delay_ss_m40, fa_energy_tt, fa_area and
        fa_wiring in signoff/attune.toml, judged by the spec check of
        ``signoff run``.
-       The three missed rows stand in signoff/pending as
-       attune:spec:fa_delay_tt, attune:spec:fa_delay_ss_m40 and
-       attune:spec:fa_energy_tt with their measured values, and
-       attune:spec:fa_area and attune:spec:fa_wiring are 'tool:' rows,
-       because the spec check reads the area as the bounding box and cannot
-       read the pex figure. tests/test_area.py holds the boundary to the
-       area row and the committed wiring table to the wiring row, the latter
-       as a listed miss.
+       The four missed rows stand in signoff/pending as
+       attune:spec:fa_delay_tt, attune:spec:fa_delay_ss_m40,
+       attune:spec:fa_energy_tt and attune:spec:fa_wiring with their
+       measured values. fa_wiring reads the command bench fa_wiring, which
+       sums every capacitor of the adder's extracted netlist
+       ($SIGNOFF_NETLIST), because a spec row cannot read the pex figure by
+       itself. attune:spec:fa_area is a 'tool:' row, because the spec check
+       reads the area as the bounding box. tests/test_area.py holds the
+       boundary to the area row and the committed wiring table to the wiring
+       row, the latter as a listed miss.
    * - 30
      - Wiring share unchecked, and the schematic no tight second simulation
      - The schematic netlist carries no junction areas, so it is 34% slower

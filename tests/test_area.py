@@ -54,7 +54,7 @@ def wiring_limit():
     return next(row["max"] for row in config["spec"] if row["name"] == "fa_wiring")
 
 
-# the sign-off cannot bound the pex figure in a spec row, so the committed wiring table stands in
+# the committed wiring table against the bound of the spec row fa_wiring, which its bench checks in sign-off
 @pytest.mark.xfail(strict=True, reason="listed miss: the adder's wiring is 17.50 fF against 9.18 fF")
 def test_adder_wiring_within_target():
     assert committed_wiring(ADDER) <= wiring_limit()

@@ -38,7 +38,7 @@ The benches under benches/ are written by `python -m attune.bench decks` and jud
 
 ## Wiring
 
-SRPL cells are sensitive to the capacitance of their own wiring, because every latch node carries its pass devices, its latch and its output inverter. `make wiring` extracts the cells with `signoff extract signoff/attune.toml` and runs `python -m attune.wiring core`, which gives each SRPL cell's wiring capacitance per net and per device, the largest coupling between complementary nets, and its cascade bench (the skew bench for the input cell) on the extracted netlist and on the same netlist without its wiring capacitors, at tt 1.20 V 27 C and ss 1.08 V -40 C. The share lost to wiring is (extracted - stripped) / extracted. doc/wiring.rst holds the table, and `python -m attune.wiring rst` writes it from the last report.
+SRPL cells are sensitive to the capacitance of their own wiring, because every latch node carries its pass devices, its latch and its output inverter. `make wiring` extracts the cells with `signoff extract signoff/attune.toml` and runs `python -m attune.wiring core`, which gives each SRPL cell's wiring capacitance per net and per device, the largest coupling between complementary nets, and its cascade bench (the skew bench for the input cell) on the extracted netlist and on the same netlist without its wiring capacitors, at tt 1.20 V 27 C and ss 1.08 V -40 C. The share lost to wiring is (extracted - stripped) / extracted. doc/wiring.rst holds the table, and `python -m attune.wiring rst` writes it from the last report. In sign-off the command bench fa_wiring (`python -m attune.wiring bench attune_srpl_fa_x1`) sums the capacitors of the adder's extracted netlist, and the spec row fa_wiring bounds that total.
 
 The adder is drawn as its A ^ B latch and ring, the two carry pass islands, the sum latch with its ring between its halves (the form of the XOR2), and the carry latch. H and H_N are static while the cascade runs, so they take the long routes. CI and CI_N reach the sum ring on Metal2 over the n band, and CL and CL_N reach the carry latch on Metal2 lanes 0.44 um apart, one above the sum latch and one over the VDD rail.
 
