@@ -529,7 +529,12 @@ on the Liberty of this repair.
        1.22) are listed misses of chain_ratio_max and chain_ratio_min. ``signoff``
        re-simulates each arc from an ideal source of one waveform, so the arcs
        items of pass inputs differ and stand as 'tool:' rows in
-       signoff/pending.
+       signoff/pending, each keyed to the cell, figure and pins whose items
+       fail. The gate inputs (the inverter's A, the XOR2's B and B_N) were
+       characterised behind the same driver, which is not what a gate input
+       needs. The inverter's delay, slew and capacitance items that differ
+       are therefore plain misses, not 'tool:' rows, until gate inputs are
+       characterised from ideal sources.
    * - 33
      - OpenSTA does not apply receiver capacitance here
      - With receiver_capacitance1 and 2 of 29.5 fF on XOR2 A, OpenSTA still
