@@ -86,6 +86,19 @@ def cont_bottom(plan, rect):
     return under.pop()
 
 
+def orientation(plan, rect, layer):
+    """"wide" or "tall" after the plan's pad of layer centred on a cut, or None where it has none."""
+    x, y = centre(rect)
+    for other in plan.rects:
+        if other.layer != layer or other is rect:
+            continue
+        if abs(centre(other)[0] - x) < 1e-6 and abs(centre(other)[1] - y) < 1e-6:
+            width, height = other.x1 - other.x0, other.y1 - other.y0
+            if abs(width - height) > 1e-6:
+                return "wide" if width > height else "tall"
+    return None
+
+
 def draw(plan, path):
     for device in plan.devices:
         if device.kind not in MOSFETS:
@@ -150,6 +163,12 @@ def draw(plan, path):
         x, y = centre(rect)
         via = primitive(rect.layer)
         params = {"bottom": primitive(cont_bottom(plan, rect))} if rect.layer == "Cont" else {}
+        # the planner checked its pads in one orientation, which the writer keeps
+        if rect.layer == "Via1":
+            params["bottom_enclosure"] = orientation(plan, rect, "Metal1")
+            params["top_enclosure"] = orientation(plan, rect, "Metal2")
+        else:
+            params["top_enclosure"] = orientation(plan, rect, "Metal1")
         try:
             if rect.net:
                 layouter.add_wire(net=net(rect.net), wire=via, x=x, y=y, **params)

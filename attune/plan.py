@@ -76,6 +76,8 @@ class Canvas:
         self.psd_bottom = wells["psd_bottom"]
         self.psd_top = wells["psd_top"]
         self.nwell_top = wells["nwell_top"]
+        self.nwell_overhang = wells["nwell_overhang"]
+        self.psd_overhang = wells["psd_overhang"]
         self.rail_width = rails["width"]
         self.length = RULES["Gat.a"]
 
@@ -169,6 +171,6 @@ class Canvas:
         half = self.rail_width / 2
         self.pin("VSS", 0, -half, self.width, half, "GROUND")
         self.pin("VDD", 0, self.height - half, self.width, self.height + half, "POWER")
-        self.rect("NWell", -0.24, self.nwell_bottom, self.width + 0.24, self.nwell_top)
-        self.rect("pSD", -0.10, self.psd_bottom, self.width + 0.10, self.psd_top)
+        self.rect("NWell", -self.nwell_overhang, self.nwell_bottom, self.width + self.nwell_overhang, self.nwell_top)
+        self.rect("pSD", -self.psd_overhang, self.psd_bottom, self.width + self.psd_overhang, self.psd_top)
         self.rect("prBoundary", 0, 0, self.width, self.height)

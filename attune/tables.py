@@ -12,7 +12,8 @@ TRACK_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 TEMPLATE_KEYS = {
     "row": {"height", "tracks", "track_pitch", "site", "site_width"},
     "rails": {"layer", "width"},
-    "wells": {"nwell_bottom", "psd_bottom", "psd_top", "nwell_top"},
+    "wells": {"nwell_bottom", "psd_bottom", "psd_top", "nwell_top", "nwell_overhang", "psd_overhang"},
+    "tap": {"tie_half", "implant_half"},
     "tracks": set(TRACK_LAYERS),
 }
 TRACK_KEYS = {"direction", "pitch", "offset"}
