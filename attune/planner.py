@@ -1,6 +1,7 @@
 import heapq
 import math
 import os
+import time
 from dataclasses import dataclass, field
 
 from attune.plan import Canvas, PlacedDevice, PlanError
@@ -14,20 +15,28 @@ HALF_WIDTH = {POLY: RULES["Gat.a"] / 2, METAL1: RULES["M1.a"] / 2, METAL2: RULES
 SPACING = {"GatPoly": RULES["Gat.b"], "Metal1": RULES["M1.b"], "Metal2": RULES["M2.b"]}
 # cuts keep their spacing whatever their nets
 CUT_SPACING = {"Cont": RULES["Cnt.b"], "Via1": RULES["V1.b"]}
+WIDE_SPACING = max(RULES["M1.e"], *SPACING.values())
 MIN_WIDTH = {"GatPoly": RULES["Gat.a"], "Metal1": RULES["M1.a"], "Metal2": RULES["M2.a"]}
 MIN_AREA = {"Metal1": RULES["M1.d"], "Metal2": RULES["M2.d"]}
 
 # routing cost per um of each layer, and per cut
 LENGTH_COST = {POLY: 3.0, METAL1: 1.0, METAL2: 1.3}
 CUT_COST = 0.5
+# a turn costs as much as this length of Metal1, so that wires run straight
+BEND_COST = 0.4
 # a net kept off the Metal1 or poly of its hint pays this much more per um there
 HINT_FACTOR = 4.0
 # complementary nodes closer than this pay per new shape
 APART_UM = 0.6
 APART_COST = 0.6
 
-BUCKET_UM = 1.0
+BUCKET_UM = 0.5
+# how far the shapes of one grid step reach from its first node
+EDGE_REACH = 0.5
 Y_STEP = 0.05
+# weight of the distance estimate in the search; above 1 the search looks at fewer nodes
+# and may miss the least-cost path by a little
+GREED = 1.0
 MAX_ATTEMPTS = 12
 MAX_REPAIRS = 20
 
@@ -66,6 +75,14 @@ def distance(a, b):
     dx = max(0.0, a.x0 - b.x1, b.x0 - a.x1)
     dy = max(0.0, a.y0 - b.y1, b.y0 - a.y1)
     return math.hypot(dx, dy)
+
+
+def spacing(layer, a, b):
+    """Spacing of two shapes, wider beside a Metal1 line over M1.e_w, such as a rail; parallel
+    runs under the rule's 1 um are held to it as well."""
+    if layer == "Metal1" and max(min(a.x1 - a.x0, a.y1 - a.y0), min(b.x1 - b.x0, b.y1 - b.y0)) > RULES["M1.e_w"] + 1e-9:
+        return RULES["M1.e"]
+    return SPACING[layer]
 
 
 def solid(a, b, least):
@@ -199,13 +216,14 @@ class Store:
             self.buckets[key].remove(shape)
 
     def near(self, shape, layer, reach):
-        probe = Shape(layer, shape.x0, shape.y0, shape.x1, shape.y1)
-        seen = set()
-        for key in self.keys(probe, reach):
-            for other in self.buckets.get(key, ()):
-                if id(other) not in seen:
-                    seen.add(id(other))
-                    yield other
+        # a shape in several buckets is returned more than once, which no caller minds
+        found = {}
+        buckets = self.buckets
+        for bx in range(math.floor((shape.x0 - reach) / BUCKET_UM), math.floor((shape.x1 + reach) / BUCKET_UM) + 1):
+            for by in range(math.floor((shape.y0 - reach) / BUCKET_UM), math.floor((shape.y1 + reach) / BUCKET_UM) + 1):
+                for other in buckets.get((layer, bx, by), ()):
+                    found[id(other)] = other
+        return found.values()
 
 
 class Planner:
@@ -301,6 +319,7 @@ class Planner:
     def build_fixed(self):
         geometry = self.geometry
         store = self.store = Store()
+        self.edges = {}
         half_gate = RULES["Gat.a"] / 2
         extension = RULES["Gat.c"]
         width = self.width
@@ -372,11 +391,10 @@ class Planner:
             if shape.x0 < keep - 1e-9 or shape.x1 > self.width - keep + 1e-9:
                 return False
             if layer in SPACING:
-                space = SPACING[layer]
                 doubtful = False
-                for other in self.store.near(shape, layer, space):
+                for other in self.store.near(shape, layer, WIDE_SPACING):
                     gap = distance(shape, other)
-                    if gap >= space - 1e-9:
+                    if gap >= spacing(layer, shape, other) - 1e-9:
                         continue
                     if other.net != net:
                         return False
@@ -400,6 +418,75 @@ class Planner:
                     if distance(shape, other) < RULES["Cnt.e"] - 1e-9:
                         return False
         return True
+
+    def conflicts(self, shapes):
+        """The nets that shapes would clash with, "*" for a clash with every net, and the nets
+        within APART_UM of them."""
+        clash = set()
+        close = set()
+        for shape in shapes:
+            layer = shape.layer
+            edge = SPACING.get(layer, CUT_SPACING.get(layer, 0.0))
+            keep = ceil_grid(edge / 2)
+            if shape.x0 < keep - 1e-9 or shape.x1 > self.width - keep + 1e-9:
+                clash.add("*")
+                continue
+            if layer in SPACING:
+                x0, y0, x1, y1 = shape.x0, shape.y0, shape.x1, shape.y1
+                for other in self.store.near(shape, layer, WIDE_SPACING):
+                    if other.net in clash:
+                        continue
+                    space = spacing(layer, shape, other) - 1e-9
+                    dx = max(0.0, x0 - other.x1, other.x0 - x1)
+                    dy = max(0.0, y0 - other.y1, other.y0 - y1)
+                    if dx * dx + dy * dy < space * space:
+                        clash.add(other.net)
+                if self.paired:
+                    for other in self.store.near(shape, layer, APART_UM):
+                        if other.net in self.paired and other.net not in close:
+                            dx = max(0.0, x0 - other.x1, other.x0 - x1)
+                            dy = max(0.0, y0 - other.y1, other.y0 - y1)
+                            if dx * dx + dy * dy < APART_UM * APART_UM:
+                                close.add(other.net)
+            elif layer in CUT_SPACING:
+                space = CUT_SPACING[layer]
+                for other in self.store.near(shape, layer, space):
+                    if distance(shape, other) < space - 1e-9:
+                        same = other.x0 == shape.x0 and other.y0 == shape.y0 and other.x1 == shape.x1
+                        clash.add(other.net if same else "*")
+            if layer == "GatPoly":
+                for other in self.store.near(shape, "Activ", RULES["Gat.d"]):
+                    if distance(shape, other) < RULES["Gat.d"] - 1e-9:
+                        clash.add("*")
+            if layer == "Cont":
+                for other in self.store.near(shape, "Activ", RULES["Cnt.e"]):
+                    if distance(shape, other) < RULES["Cnt.e"] - 1e-9:
+                        clash.add("*")
+        return frozenset(clash), frozenset(close)
+
+    def edge(self, node, after, kind):
+        """Options of one grid step, each as (shapes, clashes, close nets), cached until a shape lands near it."""
+        key = (node, after) if node < after else (after, node)
+        bucket = (math.floor(self.xs[key[0][1]] / BUCKET_UM), math.floor(self.ys[key[0][2]] / BUCKET_UM))
+        entries = self.edges.setdefault(bucket, {})
+        if key not in entries:
+            options = []
+            for shapes in self.step(node, after, kind, "?"):
+                clash, close = self.conflicts(shapes)
+                if "*" not in clash and len(clash) <= 1:
+                    options.append((shapes, clash, close))
+            entries[key] = options
+        return entries[key]
+
+    def put(self, shape):
+        self.store.add(shape)
+        self.invalidate(shape)
+
+    def invalidate(self, shape):
+        reach = EDGE_REACH + APART_UM
+        for bx in range(math.floor((shape.x0 - reach) / BUCKET_UM), math.floor((shape.x1 + reach) / BUCKET_UM) + 1):
+            for by in range(math.floor((shape.y0 - reach) / BUCKET_UM), math.floor((shape.y1 + reach) / BUCKET_UM) + 1):
+                self.edges.pop((bx, by), None)
 
     def merged_ok(self, shape, net):
         """Width and notch of the net's merged shapes around a new one that nearly meets its own net."""
@@ -623,35 +710,36 @@ class Planner:
 
         def estimate(node):
             x, y = self.xs[node[1]], self.ys[node[2]]
-            return max(0.0, box_x[0] - x, x - box_x[1]) + max(0.0, box_y[0] - y, y - box_y[1])
+            return GREED * (max(0.0, box_x[0] - x, x - box_x[1]) + max(0.0, box_y[0] - y, y - box_y[1]))
 
+        # a state is a node and the direction of the wire that reached it (0 after a cut)
         cost = {}
         back = {}
         heap = []
         for node in sources:
-            cost[node] = 0.0
-            heapq.heappush(heap, (estimate(node), 0.0, node))
-        cache = {}
+            state = node + (0,)
+            cost[state] = 0.0
+            heapq.heappush(heap, (estimate(node), 0.0, state))
         while heap:
-            _, spent, node = heapq.heappop(heap)
-            if spent > cost.get(node, math.inf) + 1e-12:
+            _, spent, state = heapq.heappop(heap)
+            if spent > cost.get(state, math.inf) + 1e-12:
                 continue
+            node = state[:3]
             if node in targets and node not in banned and (not pin or self.legal(self.pin_pad(node, net), net)):
-                path = [node]
+                path = [state]
                 while path[-1] in back:
                     path.append(back[path[-1]])
-                return path[::-1]
+                return [entry[:3] for entry in path[::-1]]
             for after, kind, horizontal in self.neighbours(node):
                 if (node, after) in banned or (after, node) in banned:
                     continue
                 x = self.xs[after[1]]
                 if not x_low <= x <= x_high:
                     continue
-                key = (node, after) if node < after else (after, node)
-                if key not in cache:
-                    cache[key] = self.choose(self.step(node, after, kind, net), net)
-                shapes = cache[key]
-                if shapes is None:
+                for shapes, clash, close in self.edge(node, after, kind):
+                    if not clash or net in clash:
+                        break
+                else:
                     continue
                 if kind == "wire":
                     layer = node[0]
@@ -659,14 +747,20 @@ class Planner:
                     price = LENGTH_COST[layer] * length
                     if horizontal and ((hint == "metal2" and layer != METAL2) or (hint == "metal1" and layer == METAL2)):
                         price *= HINT_FACTOR
+                    direction = 1 if horizontal else 2
+                    if state[3] and state[3] != direction:
+                        price += BEND_COST
                 else:
                     price = CUT_COST
-                price += self.apart(shapes, partner)
+                    direction = 0
+                if partner in close:
+                    price += APART_COST
                 total = spent + price
-                if total < cost.get(after, math.inf) - 1e-12:
-                    cost[after] = total
-                    back[after] = node
-                    heapq.heappush(heap, (total + estimate(after), total, after))
+                following = after + (direction,)
+                if total < cost.get(following, math.inf) - 1e-12:
+                    cost[following] = total
+                    back[following] = state
+                    heapq.heappush(heap, (total + estimate(after), total, following))
         return None
 
     def commit(self, path, net):
@@ -674,9 +768,9 @@ class Planner:
             kind = "cut" if node[0] != after[0] else "wire"
             shapes = self.choose(self.step(node, after, kind, net), net)
             if shapes is None:
-                raise PlanError(f"{self.cell}: a committed step of {net} is no longer legal: {self.step(node, after, kind, net)}")
+                raise PlanError(f"{self.cell}: a committed step of {net} is no longer legal")
             for shape in shapes:
-                self.store.add(shape)
+                self.put(shape)
 
     def route_net(self, net):
         items = self.terminals.get(net, [])
@@ -716,18 +810,21 @@ class Planner:
                 self.off_grid.append(net)
             self.commit(path, net)
             for shape in self.pin_pad(path[-1], net):
-                self.store.add(shape)
+                self.put(shape)
             self.pin_at[net] = path[-1]
 
     def route(self):
         self.pins = set(self.topology.inputs) | set(self.topology.outputs)
         self.partners = {}
+        self.paired = {net for pair in self.arrangement.complements for net in pair}
         for a, b in self.arrangement.complements:
             self.partners[a] = b
             self.partners[b] = a
         nets = sorted(set(self.terminals) | self.pins)
         first = [net for net in self.arrangement.first if net in nets]
-        rest = sorted((net for net in nets if net not in first), key=lambda net: (-len(self.terminals.get(net, [])), net))
+        # nets that need a pin go before the rest, so that their crossings are still free
+        rest = sorted((net for net in nets if net not in first),
+                      key=lambda net: (net not in self.pins, -len(self.terminals.get(net, [])), net))
         order = first + rest
         failed = []
         for attempt in range(MAX_ATTEMPTS):
@@ -736,7 +833,10 @@ class Planner:
             self.off_grid = []
             try:
                 for net in order:
+                    begun = time.monotonic()
                     self.route_net(net)
+                    if os.environ.get("ATTUNE_PLAN_DEBUG"):
+                        print(f"{self.cell}: {net} routed in {time.monotonic() - begun:.2f} s")
                 return
             except NetError as error:
                 net = error.args[0]
@@ -783,7 +883,7 @@ class Planner:
                               Shape(shape.layer, shape.x1, shape.y0, snap(shape.x1 + side), shape.y1, net),
                               Shape(shape.layer, snap(shape.x0 - side), shape.y0, shape.x0, shape.y1, net)):
                 if self.legal([candidate], net, own=True):
-                    self.store.add(candidate)
+                    self.put(candidate)
                     return True
         return False
 
