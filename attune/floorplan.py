@@ -1,5 +1,10 @@
+import hashlib
+import json
+import os
+from pathlib import Path
+
 from attune import planner
-from attune.plan import Canvas, PlanError
+from attune.plan import Canvas, Plan, PlanError
 from attune.planner import Arrangement, Geometry
 from attune.rules import RULES
 from attune.topology import TOPOLOGIES
@@ -98,7 +103,32 @@ ARRANGEMENTS = {
 }
 
 
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ("planner.py", "floorplan.py", "plan.py", "rules.py", "topology.py")
+
+
 def plan_cell(cell, template, sizes):
+    """The cell's plan, from build/plans where the same sources, template and sizes planned it before."""
+    text = json.dumps([cell, template, sizes], sort_keys=True)
+    digest = hashlib.sha256(text.encode())
+    for name in SOURCES:
+        digest.update((Path(__file__).parent / name).read_bytes())
+    folder = Path(os.environ.get("ATTUNE_PLANS", ROOT / "build" / "plans"))
+    path = folder / f"{cell}.{digest.hexdigest()[:16]}.json"
+    if path.is_file():
+        try:
+            return Plan.from_dict(json.loads(path.read_text()))
+        except (ValueError, KeyError, TypeError):
+            path.unlink()
+    plan = make_plan(cell, template, sizes)
+    folder.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(plan.to_dict()))
+    partial.replace(path)
+    return plan
+
+
+def make_plan(cell, template, sizes):
     name = sizes["topology"]
     topology = TOPOLOGIES[name]() if name in TOPOLOGIES else None
     if name == "tap":

@@ -48,6 +48,8 @@ class Plan:
     devices: list = field(default_factory=list)
     pins: list = field(default_factory=list)
 
+    off_grid: list = field(default_factory=list)
+
     def layers(self):
         return sorted({rect.layer for rect in self.rects})
 
@@ -59,7 +61,17 @@ class Plan:
             "rects": [[r.layer, r.x0, r.y0, r.x1, r.y1, r.net] for r in self.rects],
             "devices": [[d.name, d.kind, d.x, d.y0, d.y1, d.length] for d in self.devices],
             "pins": [[p.net, p.use, p.rect.layer, p.rect.x0, p.rect.y0, p.rect.x1, p.rect.y1] for p in self.pins],
+            "off_grid": list(self.off_grid),
         }
+
+    @classmethod
+    def from_dict(cls, data):
+        plan = cls(data["cell"], data["width"], data["height"])
+        plan.rects = [Rect(*entry) for entry in data["rects"]]
+        plan.devices = [PlacedDevice(*entry) for entry in data["devices"]]
+        plan.pins = [Pin(net, Rect(layer, x0, y0, x1, y1, net), use) for net, use, layer, x0, y0, x1, y1 in data["pins"]]
+        plan.off_grid = list(data.get("off_grid", []))
+        return plan
 
 
 class Canvas:

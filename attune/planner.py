@@ -1,3 +1,4 @@
+import dataclasses
 import heapq
 import math
 import os
@@ -16,6 +17,8 @@ SPACING = {"GatPoly": RULES["Gat.b"], "Metal1": RULES["M1.b"], "Metal2": RULES["
 # cuts keep their spacing whatever their nets
 CUT_SPACING = {"Cont": RULES["Cnt.b"], "Via1": RULES["V1.b"]}
 WIDE_SPACING = max(RULES["M1.e"], *SPACING.values())
+# shapes keep half their spacing from the cell edge, so that abutted cells keep all of it
+EDGE_KEEP = {layer: math.ceil(round(space / 2 / 0.005, 6)) * 0.005 for layer, space in {**SPACING, **CUT_SPACING}.items()}
 MIN_WIDTH = {"GatPoly": RULES["Gat.a"], "Metal1": RULES["M1.a"], "Metal2": RULES["M2.a"]}
 MIN_AREA = {"Metal1": RULES["M1.d"], "Metal2": RULES["M2.d"]}
 
@@ -32,13 +35,17 @@ APART_COST = 0.6
 
 BUCKET_UM = 0.5
 # how far the shapes of one grid step reach from its first node
-EDGE_REACH = 0.5
+EDGE_REACH = 0.3
 Y_STEP = 0.05
 # weight of the distance estimate in the search; above 1 the search looks at fewer nodes
 # and may miss the least-cost path by a little
 GREED = 1.0
 MAX_ATTEMPTS = 12
 MAX_REPAIRS = 20
+# crossing another net's route costs this much, more for a net ripped up before
+RIP_COST = 3.0
+# rip-ups allowed per net of the cell in one order
+RIP_BUDGET = 3
 
 
 def ceil_grid(value):
@@ -69,6 +76,7 @@ class Shape:
     y1: float
     net: str = ""
     drawn: bool = True
+    fixed: bool = False
 
 
 def distance(a, b):
@@ -217,13 +225,12 @@ class Store:
 
     def near(self, shape, layer, reach):
         # a shape in several buckets is returned more than once, which no caller minds
-        found = {}
+        found = []
         buckets = self.buckets
         for bx in range(math.floor((shape.x0 - reach) / BUCKET_UM), math.floor((shape.x1 + reach) / BUCKET_UM) + 1):
             for by in range(math.floor((shape.y0 - reach) / BUCKET_UM), math.floor((shape.y1 + reach) / BUCKET_UM) + 1):
-                for other in buckets.get((layer, bx, by), ()):
-                    found[id(other)] = other
-        return found.values()
+                found.extend(buckets.get((layer, bx, by), ()))
+        return found
 
 
 class Planner:
@@ -235,6 +242,7 @@ class Planner:
         self.arrangement = arrangement
         self.devices = {device.name: device for device in topology.devices}
         self.sizes = sizes
+        self.paired = {net for pair in arrangement.complements for net in pair}
         missing = sorted(set(self.devices) - {item for chain in arrangement.n + arrangement.p for item in chain[1::2]})
         if missing:
             raise PlanError(f"{cell}: the arrangement places no {', '.join(missing)}")
@@ -376,6 +384,15 @@ class Planner:
             store.add(strip)
             self.terminal(net, ("strip", column, strip))
 
+    def freeze(self):
+        store = Store()
+        self.pairs = Store()
+        for shape in self.store.shapes:
+            store.add(dataclasses.replace(shape, fixed=True))
+            if shape.net in self.paired:
+                self.pairs.add(shape)
+        self.store = store
+
     def terminal(self, net, item):
         self.terminals.setdefault(net, []).append(item)
 
@@ -420,30 +437,37 @@ class Planner:
         return True
 
     def conflicts(self, shapes):
-        """The nets that shapes would clash with, "*" for a clash with every net, and the nets
-        within APART_UM of them."""
+        """The nets whose fixed shapes ("*" for shapes of no net or of every net) and whose
+        routes shapes would clash with, and the paired nets within APART_UM of them."""
         clash = set()
+        routed = set()
         close = set()
+        wide = RULES["M1.e_w"]
         for shape in shapes:
             layer = shape.layer
-            edge = SPACING.get(layer, CUT_SPACING.get(layer, 0.0))
-            keep = ceil_grid(edge / 2)
-            if shape.x0 < keep - 1e-9 or shape.x1 > self.width - keep + 1e-9:
+            keep = EDGE_KEEP[layer]
+            x0, y0, x1, y1 = shape.x0, shape.y0, shape.x1, shape.y1
+            if x0 < keep - 1e-9 or x1 > self.width - keep + 1e-9:
                 clash.add("*")
                 continue
             if layer in SPACING:
-                x0, y0, x1, y1 = shape.x0, shape.y0, shape.x1, shape.y1
-                for other in self.store.near(shape, layer, WIDE_SPACING):
-                    if other.net in clash:
-                        continue
-                    space = spacing(layer, shape, other) - 1e-9
+                base = SPACING[layer] - 1e-9
+                wider = RULES["M1.e"] - 1e-9 if layer == "Metal1" else base
+                self_wide = layer == "Metal1" and min(x1 - x0, y1 - y0) > wide
+                for other in self.store.near(shape, layer, wider):
                     dx = max(0.0, x0 - other.x1, other.x0 - x1)
                     dy = max(0.0, y0 - other.y1, other.y0 - y1)
-                    if dx * dx + dy * dy < space * space:
-                        clash.add(other.net)
+                    gap = dx * dx + dy * dy
+                    if gap >= wider * wider:
+                        continue
+                    space = base
+                    if layer == "Metal1" and (self_wide or min(other.x1 - other.x0, other.y1 - other.y0) > wide):
+                        space = wider
+                    if gap < space * space:
+                        (clash if other.fixed else routed).add(other.net)
                 if self.paired:
-                    for other in self.store.near(shape, layer, APART_UM):
-                        if other.net in self.paired and other.net not in close:
+                    for other in self.pairs.near(shape, layer, APART_UM):
+                        if other.net not in close:
                             dx = max(0.0, x0 - other.x1, other.x0 - x1)
                             dy = max(0.0, y0 - other.y1, other.y0 - y1)
                             if dx * dx + dy * dy < APART_UM * APART_UM:
@@ -452,17 +476,27 @@ class Planner:
                 space = CUT_SPACING[layer]
                 for other in self.store.near(shape, layer, space):
                     if distance(shape, other) < space - 1e-9:
-                        same = other.x0 == shape.x0 and other.y0 == shape.y0 and other.x1 == shape.x1
-                        clash.add(other.net if same else "*")
+                        same = other.x0 == x0 and other.y0 == y0 and other.x1 == x1
+                        if same:
+                            (clash if other.fixed else routed).add(other.net)
+                        elif other.fixed:
+                            clash.add("*")
+                        else:
+                            # a cut of a route too close to this one, whatever its net
+                            routed.add(("cut", other.net))
             if layer == "GatPoly":
                 for other in self.store.near(shape, "Activ", RULES["Gat.d"]):
                     if distance(shape, other) < RULES["Gat.d"] - 1e-9:
                         clash.add("*")
-            if layer == "Cont":
+                        break
+            elif layer == "Cont":
                 for other in self.store.near(shape, "Activ", RULES["Cnt.e"]):
                     if distance(shape, other) < RULES["Cnt.e"] - 1e-9:
                         clash.add("*")
-        return frozenset(clash), frozenset(close)
+                        break
+            if "*" in clash or len(clash) > 1:
+                break
+        return frozenset(clash), frozenset(routed), frozenset(close)
 
     def edge(self, node, after, kind):
         """Options of one grid step, each as (shapes, clashes, close nets), cached until a shape lands near it."""
@@ -472,18 +506,35 @@ class Planner:
         if key not in entries:
             options = []
             for shapes in self.step(node, after, kind, "?"):
-                clash, close = self.conflicts(shapes)
+                clash, routed, close = self.conflicts(shapes)
                 if "*" not in clash and len(clash) <= 1:
-                    options.append((shapes, clash, close))
+                    options.append((shapes, clash, routed, close))
+                    if not clash and not routed:
+                        break
             entries[key] = options
         return entries[key]
 
     def put(self, shape):
         self.store.add(shape)
+        if shape.net in self.paired:
+            self.pairs.add(shape)
         self.invalidate(shape)
+        self.routes.setdefault(shape.net, []).append(shape)
+
+    def rip(self, net):
+        for shape in self.routes.pop(net, []):
+            self.store.remove(shape)
+            if shape.net in self.paired:
+                self.pairs.remove(shape)
+            self.invalidate(shape)
+        self.pin_at.pop(net, None)
+        if net in self.off_grid:
+            self.off_grid.remove(net)
+        self.rips[net] = self.rips.get(net, 0) + 1
 
     def invalidate(self, shape):
-        reach = EDGE_REACH + APART_UM
+        # the paired nets near a step are a price only, so they are left to age
+        reach = EDGE_REACH + WIDE_SPACING
         for bx in range(math.floor((shape.x0 - reach) / BUCKET_UM), math.floor((shape.x1 + reach) / BUCKET_UM) + 1):
             for by in range(math.floor((shape.y0 - reach) / BUCKET_UM), math.floor((shape.y1 + reach) / BUCKET_UM) + 1):
                 self.edges.pop((bx, by), None)
@@ -657,12 +708,13 @@ class Planner:
         """A least-cost path from sources to targets whose cuts keep their spacing to each other."""
         banned = set()
         for _ in range(MAX_REPAIRS):
-            path = self.search_once(net, sources, targets, bounds, pin, banned)
+            path, _ = self.search_once(net, sources, targets, bounds, pin, banned)
             if path is None:
                 return None
             clash = self.path_clash(path, net, self.pin_pad(path[-1], net) if pin else [])
             if clash is None:
                 return path
+            self.repairs += 1
             banned.add(clash)
         return None
 
@@ -699,7 +751,22 @@ class Planner:
             for shape in added:
                 self.store.remove(shape)
 
-    def search_once(self, net, sources, targets, bounds, pin, banned):
+    def pad_blockers(self, node, net):
+        """The routed nets that a pin pad at node would clash with, or None where a fixed shape is in the way."""
+        clash, routed, _ = self.conflicts(self.pin_pad(node, net))
+        if clash - {net}:
+            return None
+        blockers = set()
+        for entry in routed:
+            other = entry[1] if isinstance(entry, tuple) else entry
+            if other == net and isinstance(entry, tuple):
+                return None
+            if other != net:
+                blockers.add(other)
+        return blockers
+
+    def search_once(self, net, sources, targets, bounds, pin, banned, rip=False):
+        """One search; with rip it may cross other nets' routes at a price, and returns them too."""
         hint = self.arrangement.hints.get(net)
         partner = self.partners.get(net)
         x_low, x_high = bounds
@@ -713,6 +780,7 @@ class Planner:
             return GREED * (max(0.0, box_x[0] - x, x - box_x[1]) + max(0.0, box_y[0] - y, y - box_y[1]))
 
         # a state is a node and the direction of the wire that reached it (0 after a cut)
+        crossing = {}
         cost = {}
         back = {}
         heap = []
@@ -725,21 +793,37 @@ class Planner:
             if spent > cost.get(state, math.inf) + 1e-12:
                 continue
             node = state[:3]
-            if node in targets and node not in banned and (not pin or self.legal(self.pin_pad(node, net), net)):
-                path = [state]
-                while path[-1] in back:
-                    path.append(back[path[-1]])
-                return [entry[:3] for entry in path[::-1]]
+            if node in targets and node not in banned:
+                pad_blockers = self.pad_blockers(node, net) if pin else set()
+                if pad_blockers is not None and (rip or not pad_blockers):
+                    path = [state]
+                    while path[-1] in back:
+                        path.append(back[path[-1]])
+                    crossed = set(pad_blockers)
+                    for entry in path:
+                        crossed |= crossing.get(entry, set())
+                    return [entry[:3] for entry in path[::-1]], crossed
             for after, kind, horizontal in self.neighbours(node):
                 if (node, after) in banned or (after, node) in banned:
                     continue
                 x = self.xs[after[1]]
                 if not x_low <= x <= x_high:
                     continue
-                for shapes, clash, close in self.edge(node, after, kind):
-                    if not clash or net in clash:
+                blockers = None
+                for shapes, clash, routed, close in self.edge(node, after, kind):
+                    if clash and net not in clash:
+                        continue
+                    others = {entry for entry in routed if not isinstance(entry, tuple) and entry != net}
+                    cuts = {entry[1] for entry in routed if isinstance(entry, tuple)}
+                    if net in cuts:
+                        continue
+                    others |= cuts
+                    if not others:
+                        blockers = set()
                         break
-                else:
+                    if rip and (blockers is None or len(others) < len(blockers)):
+                        blockers = others
+                if blockers is None:
                     continue
                 if kind == "wire":
                     layer = node[0]
@@ -755,13 +839,19 @@ class Planner:
                     direction = 0
                 if partner in close:
                     price += APART_COST
+                for other in blockers:
+                    price += RIP_COST * (1 + self.rips.get(other, 0))
                 total = spent + price
                 following = after + (direction,)
                 if total < cost.get(following, math.inf) - 1e-12:
                     cost[following] = total
                     back[following] = state
+                    if blockers:
+                        crossing[following] = blockers
+                    else:
+                        crossing.pop(following, None)
                     heapq.heappush(heap, (total + estimate(after), total, following))
-        return None
+        return None, set()
 
     def commit(self, path, net):
         for node, after in zip(path, path[1:]):
@@ -790,7 +880,9 @@ class Planner:
             targets = set().union(*left)
             path = self.search(net, tree, targets, bounds, False)
             if path is None:
-                raise NetError(net)
+                path = self.clear_way(net, tree, targets, bounds, False)
+            if path is None:
+                raise NetError(net, [items[groups.index(group)][:2] if group in groups[:len(items)] else ("rail",) for group in left])
             self.commit(path, net)
             tree.update(path)
             reached = [group for group in left if path[-1] in group]
@@ -798,25 +890,43 @@ class Planner:
                 tree.update(group)
             left = [group for group in left if group not in reached]
         if pin:
-            targets = set(self.crossings())
-            path = self.search(net, tree, targets, (-1.0, self.width + 1.0), True)
+            whole = (-1.0, self.width + 1.0)
+            crossings = set(self.crossings())
+            path = self.search(net, tree, crossings, whole, True)
             if path is None:
                 # no crossing of the tracks is free, so the pin lies off the grid and the
-                # router reaches it by an off-grid access point
-                targets = {(METAL1, ix, iy) for ix in range(len(self.xs)) for iy in range(len(self.ys))}
-                path = self.search(net, tree, targets, (-1.0, self.width + 1.0), True)
+                # block's router reaches it by an off-grid access point
+                anywhere = {(METAL1, ix, iy) for ix in range(len(self.xs)) for iy in range(len(self.ys))}
+                path = self.search(net, tree, anywhere, whole, True)
                 if path is None:
-                    raise NetError(net)
-                self.off_grid.append(net)
+                    path = self.clear_way(net, tree, crossings, whole, True)
+                    if path is None:
+                        raise NetError(net, [("pin",)])
+                else:
+                    self.off_grid.append(net)
             self.commit(path, net)
             for shape in self.pin_pad(path[-1], net):
                 self.put(shape)
             self.pin_at[net] = path[-1]
 
+    def clear_way(self, net, tree, targets, bounds, pin):
+        """Rip up the routes that block the least-cost crossing path, then search again."""
+        if self.budget <= 0:
+            return None
+        path, blockers = self.search_once(net, tree, targets, bounds, pin, set(), rip=True)
+        if path is None or not blockers:
+            return None
+        for other in sorted(blockers):
+            if os.environ.get("ATTUNE_PLAN_DEBUG"):
+                print(f"{self.cell}: {net} rips up {other}")
+            self.rip(other)
+            self.queue.append(other)
+            self.budget -= 1
+        return self.search(net, tree, targets, bounds, pin)
+
     def route(self):
         self.pins = set(self.topology.inputs) | set(self.topology.outputs)
         self.partners = {}
-        self.paired = {net for pair in self.arrangement.complements for net in pair}
         for a, b in self.arrangement.complements:
             self.partners[a] = b
             self.partners[b] = a
@@ -829,20 +939,27 @@ class Planner:
         failed = []
         for attempt in range(MAX_ATTEMPTS):
             self.build_fixed()
+            self.freeze()
             self.pin_at = {}
             self.off_grid = []
+            self.routes = {}
+            self.rips = {}
+            self.budget = RIP_BUDGET * len(order)
+            self.queue = list(order)
+            self.repairs = 0
             try:
-                for net in order:
+                while self.queue:
+                    net = self.queue.pop(0)
                     begun = time.monotonic()
                     self.route_net(net)
                     if os.environ.get("ATTUNE_PLAN_DEBUG"):
-                        print(f"{self.cell}: {net} routed in {time.monotonic() - begun:.2f} s")
+                        print(f"{self.cell}: {net} routed in {time.monotonic() - begun:.2f} s, {self.repairs} repairs so far")
                 return
             except NetError as error:
                 net = error.args[0]
                 failed.append(net)
                 if os.environ.get("ATTUNE_PLAN_DEBUG"):
-                    print(f"{self.cell}: attempt {attempt + 1} failed on {net}")
+                    print(f"{self.cell}: attempt {attempt + 1} failed on {net}", *error.args[1:])
                 order = [net] + [other for other in order if other != net]
         raise PlanError(f"{self.cell}: no route for {failed[-1]} after {MAX_ATTEMPTS} orders of the nets")
 
@@ -938,6 +1055,7 @@ def plan(cell, template, topology, sizes, arrangement):
     planner = Planner(cell, template, topology, sizes, arrangement)
     planner.place()
     planner.build_fixed()
+    planner.freeze()
     planner.build_grid()
     planner.route()
     return planner.draw()
