@@ -152,6 +152,8 @@ class Finger:
 
 
 def finger_widths(name, kind, width, fingers, limit):
+    if not isinstance(width, (int, float)) or isinstance(width, bool):
+        raise PlanError(f"{name}: width {width!r} is not a number")
     if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
         raise PlanError(f"{name}: the finger count {fingers!r} is not a whole number of at least 1")
     each = width / fingers
@@ -274,25 +276,38 @@ class Planner:
                         return index, offset
             raise PlanError(f"{self.cell}: shared item {item} is not in the {band} band")
 
-        for _ in range(4 * (len(bands["n"]) + len(bands["p"])) + 4):
-            pack("n")
-            pack("p")
-            moved = False
-            for n_item, p_item in self.arrangement.shared:
-                n_index, n_offset = locate("n", n_item)
-                p_index, p_offset = locate("p", p_item)
-                n_column = starts["n"][n_index] + n_offset
-                p_column = starts["p"][p_index] + p_offset
-                if n_column < p_column:
-                    starts["n"][n_index] += p_column - n_column
-                    moved = True
-                elif p_column < n_column:
-                    starts["p"][p_index] += n_column - p_column
-                    moved = True
-            if not moved:
-                break
-        else:
-            raise PlanError(f"{self.cell}: the shared columns cannot all be aligned")
+        def align(pairs):
+            for band in starts:
+                starts[band] = [0] * len(bands[band])
+            for _ in range(4 * (len(bands["n"]) + len(bands["p"])) + 4):
+                pack("n")
+                pack("p")
+                moved = False
+                for n_item, p_item in pairs:
+                    n_index, n_offset = locate("n", n_item)
+                    p_index, p_offset = locate("p", p_item)
+                    n_column = starts["n"][n_index] + n_offset
+                    p_column = starts["p"][p_index] + p_offset
+                    if n_column < p_column:
+                        starts["n"][n_index] += p_column - n_column
+                        moved = True
+                    elif p_column < n_column:
+                        starts["p"][p_index] += n_column - p_column
+                        moved = True
+                if not moved:
+                    return True
+            return False
+
+        # a pair that fingers push out of line with the pairs before it is dropped, and
+        # its two gates are joined by the router instead
+        kept = []
+        self.unshared = []
+        for pair in self.arrangement.shared:
+            if align(kept + [pair]):
+                kept.append(pair)
+            else:
+                self.unshared.append(pair)
+        align(kept)
 
         self.fingers = []
         self.contacts = []
@@ -315,7 +330,6 @@ class Planner:
         self.width = self.canvas.width
 
         # a shared column must join one gate net
-        self.shared_columns = {}
         for n_item, p_item in self.arrangement.shared:
             if n_item in self.devices and p_item in self.devices:
                 n_gate, p_gate = self.devices[n_item].gate, self.devices[p_item].gate
@@ -345,15 +359,13 @@ class Planner:
         for finger in self.fingers:
             x = geometry.column(finger.column)
             store.add(Shape("Activ", geometry.column(finger.column - 1), finger.y0, geometry.column(finger.column + 1), finger.y1))
+        # one poly per gate net and column; an n and a p gate of two nets share a column
+        # with Gat.b between their ends in the channel
         columns = {}
         for finger in self.fingers:
-            columns.setdefault(finger.column, []).append(finger)
-        for column, group in columns.items():
+            columns.setdefault((finger.column, finger.gate), []).append(finger)
+        for (column, net), group in sorted(columns.items()):
             x = geometry.column(column)
-            nets = {finger.gate for finger in group}
-            if len(nets) > 1:
-                raise PlanError(f"{self.cell}: column {column} holds gates of {', '.join(sorted(nets))}")
-            net = nets.pop()
             bottom = min(finger.y0 for finger in group) - extension
             top = max(finger.y1 for finger in group) + extension
             gate = Shape("GatPoly", snap(x - half_gate), snap(bottom), snap(x + half_gate), snap(top), net)

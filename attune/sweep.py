@@ -4,6 +4,7 @@ import csv
 import hashlib
 import io
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -16,7 +17,7 @@ from pathlib import Path
 from attune import bench, launch
 from attune.bench import BENCHES, ROOT, BenchError, kit_header, read_table, spec
 from attune.plan import PlanError
-from attune.tables import MIN_WIDTH_UM, TableError, load_sizes, load_template, write_atomic
+from attune.tables import MIN_WIDTH_UM, TableError, load_sizes, load_template, multiple, write_atomic
 from attune.topology import TOPOLOGIES, size_keys
 
 FAMILIES = {"fa": ("attune_srpl_fa_x1", "srpl_fa")}
@@ -68,17 +69,31 @@ class Point:
         return f"{base}_p{round(self.pratio * 100):03d}_n{round(self.nratio * 100):03d}"
 
 
-def sizes_of(point, base):
-    """The size table of a point: latch widths are the ratios times the pass device next to the output."""
+def least_fingers(width, limit):
+    """The fewest fingers of at most limit um each, with every finger on the 5 nm grid."""
+    fingers = max(1, math.ceil(round(width / limit, 6)))
+    while not multiple(width / fingers, GRID_UM):
+        fingers += 1
+    return fingers
+
+
+def sizes_of(point, base, limits=None):
+    """The size table of a point: latch widths are the ratios times the pass device next to the output.
+
+    With limits (the widest finger of each band, as {"nmos": um, "pmos": um}) each latch device
+    takes the least finger count that fits its band."""
     sizes = copy.deepcopy(base)
     sizes["topology"] = point.topology
     pass_width = sizes["devices"]["pass"]["width"]
-    for key, ratio in (("latch_p", point.pratio), ("latch_n", point.nratio)):
+    for key, ratio, kind in (("latch_p", point.pratio, "pmos"), ("latch_n", point.nratio, "nmos")):
         width = round(round(ratio * pass_width / GRID_UM) * GRID_UM, 3)
         if width < MIN_WIDTH_UM:
             raise SweepError(f"{point.name}: {key} of {ratio:g} x {pass_width:g} um is {width:g} um, under the "
                              f"minimum device width of {MIN_WIDTH_UM:g} um")
-        sizes["devices"][key] = {"width": width, "fingers": sizes["devices"][key].get("fingers", 1)}
+        fingers = sizes["devices"][key].get("fingers", 1)
+        if limits:
+            fingers = least_fingers(width, limits[kind])
+        sizes["devices"][key] = {"width": width, "fingers": fingers}
     return sizes
 
 
@@ -171,11 +186,14 @@ def draw(points, folder, template, base_path):
     from attune.cli import choose_writer
     from attune.floorplan import plan_cell
     from attune.lef import write_lef
+    from attune.planner import Geometry
 
     base = load_sizes(base_path, size_keys())
+    geometry = Geometry(template)
+    limits = {"nmos": geometry.n_max, "pmos": geometry.p_max}
     drawn = {}
     for point in points:
-        sizes = sizes_of(point, base)
+        sizes = sizes_of(point, base, limits)
         try:
             plan = plan_cell(point.name, template, sizes)
         except PlanError as error:

@@ -93,7 +93,7 @@ def template():
 def test_pmos_too_wide_for_the_band():
     table = sizes("attune_inv_x1")
     table["devices"]["p"]["width"] = 0.80
-    with pytest.raises(PlanError, match="pMOS width 0.8 um"):
+    with pytest.raises(PlanError, match="pmos width 0.8 um in 1 finger"):
         plan_cell("attune_inv_x1", template(), table)
 
 
@@ -106,17 +106,17 @@ def test_widest_pmos_fits():
 def test_nmos_too_wide_for_the_band():
     table = sizes("attune_inv_x1")
     table["devices"]["n"]["width"] = 0.96
-    with pytest.raises(PlanError, match="nMOS width 0.96 um"):
+    with pytest.raises(PlanError, match="nmos width 0.96 um in 1 finger"):
         plan_cell("attune_inv_x1", template(), table)
     table["devices"]["n"]["width"] = 0.95
     plan_cell("attune_inv_x1", template(), table)
 
 
-def test_fingers_are_refused():
-    table = sizes("attune_srpl_xor2_x1")
-    table["devices"]["pass"]["fingers"] = 2
-    with pytest.raises(PlanError, match="one finger"):
-        plan_cell("attune_srpl_xor2_x1", template(), table)
+def test_fingers_in_the_size_table_are_drawn():
+    table = sizes("attune_inv_x1")
+    table["devices"]["n"] = {"width": 1.0, "fingers": 2}
+    plan = plan_cell("attune_inv_x1", template(), table)
+    assert sorted(round(device.y1 - device.y0, 3) for device in plan.devices) == [0.5, 0.5, 0.74]
 
 
 def test_plan_is_on_grid_and_inside_the_row():

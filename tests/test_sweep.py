@@ -43,16 +43,14 @@ def test_point_names_and_sizes():
     assert BASE["devices"]["latch_p"]["width"] == 0.3
 
 
-def test_points_on_each_side_of_the_finger_limit(tmp_path):
-    # 0.75 um of latch pMOS fits the band under pSD in one finger (pratio 1.25), 0.80 um does not (1.333...)
-    from attune.floorplan import plan_cell
-    from attune.plan import PlanError
-    from attune.tables import load_template
-
-    template = load_template(ROOT / "template.toml")
-    plan_cell("inside", template, sizes_of(Point("fa", "srpl_fa", 1.25, 0.5), BASE))
-    with pytest.raises(PlanError, match="pMOS width 0.8 um does not fit under pSD.i"):
-        plan_cell("outside", template, sizes_of(Point("fa", "srpl_fa", 0.8 / 0.6, 0.5), BASE))
+def test_points_on_each_side_of_the_finger_limit():
+    # 0.75 um of latch pMOS fits the band under pSD in one finger (pratio 1.25), 0.78 um takes two
+    limits = {"nmos": 0.95, "pmos": 0.75}
+    inside = sizes_of(Point("fa", "srpl_fa", 1.25, 0.5), BASE, limits)
+    outside = sizes_of(Point("fa", "srpl_fa", 1.3, 0.5), BASE, limits)
+    assert inside["devices"]["latch_p"] == {"width": 0.75, "fingers": 1}
+    assert outside["devices"]["latch_p"] == {"width": 0.78, "fingers": 2}
+    assert sizes_of(Point("fa", "srpl_fa", 0.5, 3.0), BASE, limits)["devices"]["latch_n"] == {"width": 1.8, "fingers": 2}
 
 
 def row(**values):
