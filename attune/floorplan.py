@@ -107,12 +107,15 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("planner.py", "floorplan.py", "plan.py", "rules.py", "topology.py")
 
 
+# read once, so that a cached plan is keyed by the code that runs, even if the files change
+SOURCE_DIGEST = hashlib.sha256(b"".join((Path(__file__).parent / name).read_bytes() for name in SOURCES)).hexdigest()
+
+
 def plan_cell(cell, template, sizes):
     """The cell's plan, from build/plans where the same sources, template and sizes planned it before."""
-    text = json.dumps([cell, template, sizes], sort_keys=True)
+    # the writer of the size table does not change the plan
+    text = json.dumps([SOURCE_DIGEST, cell, template, sizes.get("topology"), sizes.get("devices")], sort_keys=True)
     digest = hashlib.sha256(text.encode())
-    for name in SOURCES:
-        digest.update((Path(__file__).parent / name).read_bytes())
     folder = Path(os.environ.get("ATTUNE_PLANS", ROOT / "build" / "plans"))
     path = folder / f"{cell}.{digest.hexdigest()[:16]}.json"
     if path.is_file():

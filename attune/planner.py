@@ -397,13 +397,22 @@ class Planner:
             self.terminal(net, ("strip", column, strip))
 
     def freeze(self):
-        store = Store()
-        self.pairs = Store()
+        """Mark the shapes drawn so far as fixed; the legality of grid steps against them is kept for good."""
+        self.fixed_store = Store()
         for shape in self.store.shapes:
-            store.add(dataclasses.replace(shape, fixed=True))
+            self.fixed_store.add(dataclasses.replace(shape, fixed=True))
+        self.fixed_edges = {}
+        self.reset()
+
+    def reset(self):
+        self.store = Store()
+        self.routed_store = Store()
+        self.pairs = Store()
+        for shape in self.fixed_store.shapes:
+            self.store.add(shape)
             if shape.net in self.paired:
                 self.pairs.add(shape)
-        self.store = store
+        self.edges = {}
 
     def terminal(self, net, item):
         self.terminals.setdefault(net, []).append(item)
@@ -418,6 +427,8 @@ class Planner:
             edge = SPACING.get(layer, CUT_SPACING.get(layer, 0.0))
             keep = ceil_grid(edge / 2)
             if shape.x0 < keep - 1e-9 or shape.x1 > self.width - keep + 1e-9:
+                return False
+            if layer in ("Metal2", "Via1") and (shape.y0 < keep - 1e-9 or shape.y1 > geometry.height - keep + 1e-9):
                 return False
             if layer in SPACING:
                 doubtful = False
@@ -448,7 +459,7 @@ class Planner:
                         return False
         return True
 
-    def conflicts(self, shapes):
+    def conflicts(self, shapes, store, fixed_only=False):
         """The nets whose fixed shapes ("*" for shapes of no net or of every net) and whose
         routes shapes would clash with, and the paired nets within APART_UM of them."""
         clash = set()
@@ -462,11 +473,15 @@ class Planner:
             if x0 < keep - 1e-9 or x1 > self.width - keep + 1e-9:
                 clash.add("*")
                 continue
+            # rows abut flipped, so Metal2 and its vias keep half their spacing from the rails too
+            if layer in ("Metal2", "Via1") and (y0 < keep - 1e-9 or y1 > self.geometry.height - keep + 1e-9):
+                clash.add("*")
+                continue
             if layer in SPACING:
                 base = SPACING[layer] - 1e-9
                 wider = RULES["M1.e"] - 1e-9 if layer == "Metal1" else base
                 self_wide = layer == "Metal1" and min(x1 - x0, y1 - y0) > wide
-                for other in self.store.near(shape, layer, wider):
+                for other in store.near(shape, layer, wider):
                     dx = max(0.0, x0 - other.x1, other.x0 - x1)
                     dy = max(0.0, y0 - other.y1, other.y0 - y1)
                     gap = dx * dx + dy * dy
@@ -477,7 +492,7 @@ class Planner:
                         space = wider
                     if gap < space * space:
                         (clash if other.fixed else routed).add(other.net)
-                if self.paired:
+                if self.paired and not fixed_only:
                     for other in self.pairs.near(shape, layer, APART_UM):
                         if other.net not in close:
                             dx = max(0.0, x0 - other.x1, other.x0 - x1)
@@ -486,7 +501,7 @@ class Planner:
                                 close.add(other.net)
             elif layer in CUT_SPACING:
                 space = CUT_SPACING[layer]
-                for other in self.store.near(shape, layer, space):
+                for other in store.near(shape, layer, space):
                     if distance(shape, other) < space - 1e-9:
                         same = other.x0 == x0 and other.y0 == y0 and other.x1 == x1
                         if same:
@@ -497,12 +512,12 @@ class Planner:
                             # a cut of a route too close to this one, whatever its net
                             routed.add(("cut", other.net))
             if layer == "GatPoly":
-                for other in self.store.near(shape, "Activ", RULES["Gat.d"]):
+                for other in store.near(shape, "Activ", RULES["Gat.d"]):
                     if distance(shape, other) < RULES["Gat.d"] - 1e-9:
                         clash.add("*")
                         break
             elif layer == "Cont":
-                for other in self.store.near(shape, "Activ", RULES["Cnt.e"]):
+                for other in store.near(shape, "Activ", RULES["Cnt.e"]):
                     if distance(shape, other) < RULES["Cnt.e"] - 1e-9:
                         clash.add("*")
                         break
@@ -511,23 +526,34 @@ class Planner:
         return frozenset(clash), frozenset(routed), frozenset(close)
 
     def edge(self, node, after, kind):
-        """Options of one grid step, each as (shapes, clashes, close nets), cached until a shape lands near it."""
+        """Options of one grid step, each as (shapes, clashes with fixed shapes, clashes with routes,
+        close nets); the routed part is cached until a shape lands near the step."""
         key = (node, after) if node < after else (after, node)
+        if key not in self.fixed_edges:
+            options = []
+            for shapes in self.step(node, after, kind, "?"):
+                clash, _, _ = self.conflicts(shapes, self.fixed_store, fixed_only=True)
+                if "*" not in clash and len(clash) <= 1:
+                    options.append((shapes, clash))
+            self.fixed_edges[key] = options
+        fixed = self.fixed_edges[key]
+        if not fixed:
+            return fixed
         bucket = (math.floor(self.xs[key[0][1]] / BUCKET_UM), math.floor(self.ys[key[0][2]] / BUCKET_UM))
         entries = self.edges.setdefault(bucket, {})
         if key not in entries:
             options = []
-            for shapes in self.step(node, after, kind, "?"):
-                clash, routed, close = self.conflicts(shapes)
-                if "*" not in clash and len(clash) <= 1:
-                    options.append((shapes, clash, routed, close))
-                    if not clash and not routed:
-                        break
+            for shapes, clash in fixed:
+                _, routed, close = self.conflicts(shapes, self.routed_store)
+                options.append((shapes, clash, routed, close))
+                if not clash and not routed:
+                    break
             entries[key] = options
         return entries[key]
 
     def put(self, shape):
         self.store.add(shape)
+        self.routed_store.add(shape)
         if shape.net in self.paired:
             self.pairs.add(shape)
         self.invalidate(shape)
@@ -536,6 +562,7 @@ class Planner:
     def rip(self, net):
         for shape in self.routes.pop(net, []):
             self.store.remove(shape)
+            self.routed_store.remove(shape)
             if shape.net in self.paired:
                 self.pairs.remove(shape)
             self.invalidate(shape)
@@ -765,7 +792,9 @@ class Planner:
 
     def pad_blockers(self, node, net):
         """The routed nets that a pin pad at node would clash with, or None where a fixed shape is in the way."""
-        clash, routed, _ = self.conflicts(self.pin_pad(node, net))
+        pad = self.pin_pad(node, net)
+        clash, _, _ = self.conflicts(pad, self.fixed_store, fixed_only=True)
+        _, routed, _ = self.conflicts(pad, self.routed_store)
         if clash - {net}:
             return None
         blockers = set()
@@ -950,8 +979,7 @@ class Planner:
         order = first + rest
         failed = []
         for attempt in range(MAX_ATTEMPTS):
-            self.build_fixed()
-            self.freeze()
+            self.reset()
             self.pin_at = {}
             self.off_grid = []
             self.routes = {}
@@ -966,6 +994,8 @@ class Planner:
                     self.route_net(net)
                     if os.environ.get("ATTUNE_PLAN_DEBUG"):
                         print(f"{self.cell}: {net} routed in {time.monotonic() - begun:.2f} s, {self.repairs} repairs so far")
+                # a metal piece that cannot reach its minimum area counts against its net's order
+                self.grow()
                 return
             except NetError as error:
                 net = error.args[0]
@@ -998,7 +1028,7 @@ class Planner:
                     inside = [shape for shape in group if polygon.bbox().contains(db.Point(round((shape.x0 + shape.x1) / 2 * scale), round((shape.y0 + shape.y1) / 2 * scale)))]
                     if not self.lengthen(sorted(inside, key=lambda shape: (shape.x1 - shape.x0) * (shape.y1 - shape.y0), reverse=True), deficit, net):
                         x0, y0 = polygon.bbox().left / scale, polygon.bbox().bottom / scale
-                        raise PlanError(f"{self.cell}: {layer} of {net} at {x0:.3f}, {y0:.3f} is under the minimum area and cannot grow")
+                        raise NetError(net, [("area", layer, round(x0, 3), round(y0, 3))])
 
     def lengthen(self, shapes, deficit, net):
         for shape in shapes:
@@ -1038,7 +1068,6 @@ class Planner:
     def draw(self):
         canvas = self.canvas
         canvas.frame()
-        self.grow()
         problems = self.audit()
         if problems:
             raise PlanError(f"{self.cell}: the plan breaks its own rule check: {'; '.join(problems[:4])}")

@@ -329,13 +329,16 @@ it until then.
      - The planner draws the finger count of the size table, every sweep
        topology has a floorplan, and a test plans every point of the default
        grid for every topology.
-     - test_default_grid_every_point in tests/test_sweep.py plans every point
-       of the default grid for every topology. It fails for all three, and
-       stands as a listed miss (pending row release1:study:sweep), until the
-       planner draws fingers and the unbuffered and two-level adders have
-       floorplans. test_default_grid_today shows the 6 points drawn now and
-       a reason for each of the other 30, and ``attune sweep`` gives them the
-       status error with that reason.
+     - The planner (attune/planner.py) computes every position from the rules,
+       the template and the widths, and draws fingers. The sweep gives each
+       latch device the least finger count that fits its band, which
+       test_default_grid_fits_the_bands checks for all 36 points without
+       planning them. test_default_grid_every_point plans every point of each
+       topology; it takes about an hour of CPU, so it runs only with
+       ATTUNE_SLOW=1, outside CI. It still fails and stands as a listed miss
+       (pending row release1:study:sweep), because some points of the
+       buffered adder find no route and the unbuffered and two-level adders
+       have no arrangement.
    * - 25
      - ss at 125 C is not the slowest arc corner
      - On the extracted cells at ss and 1.08 V every arc is 7 to 8% slower at

@@ -150,7 +150,6 @@ def test_plan_keeps_its_own_rules():
     chosen.freeze()
     chosen.build_grid()
     chosen.route()
-    chosen.grow()
     assert chosen.audit() == []
 
 

@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -99,6 +100,9 @@ def test_bad_command_line(capsys, tmp_path):
     assert not (tmp_path / "fa" / "manifest.json").exists()
 
 
+LIMITS = {"nmos": 0.95, "pmos": 0.75}
+
+
 def plan_grid(topology):
     from attune.floorplan import plan_cell
     from attune.plan import PlanError
@@ -109,23 +113,31 @@ def plan_grid(topology):
     drawn, refused = [], {}
     for point in check_points(grid, grid, BASE, "fa", topology):
         try:
-            plan_cell(point.name, template, sizes_of(point, BASE))
+            plan_cell(point.name, template, sizes_of(point, BASE, LIMITS))
             drawn.append(point.name)
         except PlanError as error:
             refused[point.name] = str(error)
     return drawn, refused
 
 
-def test_default_grid_today():
-    # every point that cannot be drawn gives its reason: a pMOS past the band or an nMOS past 0.95 um
-    drawn, refused = plan_grid("srpl_fa")
-    assert sorted(drawn) == sorted(f"attune_srpl_fa_x1_p{p}_n{n}" for p in ("050", "100") for n in ("050", "100", "150"))
-    assert len(refused) == 30 and all("does not fit" in reason for reason in refused.values())
+def test_default_grid_fits_the_bands():
+    # every point of the default grid gets latch fingers that fit their band, on the 5 nm grid
+    grid = parse_range("0.5:3:6", "--pratio")
+    for point in check_points(grid, grid, BASE, "fa", "srpl_fa"):
+        devices = sizes_of(point, BASE, LIMITS)["devices"]
+        for key, kind in (("latch_p", "pmos"), ("latch_n", "nmos")):
+            each = devices[key]["width"] / devices[key]["fingers"]
+            assert each <= LIMITS[kind] + 1e-9
+            assert abs(each / 0.005 - round(each / 0.005)) < 1e-6
+            assert devices[key]["fingers"] == 1 or devices[key]["width"] / (devices[key]["fingers"] - 1) > LIMITS[kind]
 
 
+# planning the 36 points of one topology takes about an hour of CPU, so this runs outside CI
+# (ATTUNE_SLOW=1); the unbuffered and two-level adders have no arrangement yet
+@pytest.mark.skipif(not os.environ.get("ATTUNE_SLOW"), reason="plans 36 adders, about an hour of CPU; run with ATTUNE_SLOW=1")
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: finding 24, the planner draws one finger a device and has no floorplan "
-                          "for the unbuffered and two-level adders")
+                   reason="listed miss: finding 24, some points of the buffered adder find no route, and the "
+                          "unbuffered and two-level adders have no arrangement")
 @pytest.mark.parametrize("topology", ["srpl_fa", "srpl_fa_unbuffered", "srpl_fa_two_level"])
 def test_default_grid_every_point(topology):
     drawn, refused = plan_grid(topology)

@@ -66,7 +66,7 @@ Every side state is a timing group of its own under its `when`, so that a minimu
 
 ## Sweep
 
-`attune sweep fa --pratio 0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125` (`make sweep`) sweeps the latch ratios of the full adder: latch pMOS and latch nMOS width over the width of the pass nMOS, from START to STOP in COUNT points. It first adds every process and temperature that pick requires (spec.toml [pick]) and says so, and writes build/sweep/fa/manifest.json with the grid, topology, processes, temperatures and the hold of the cascade bench. Each point is a cell of its own (attune_srpl_fa_x1_p050_n100 for ratios 0.5 and 1.0), drawn into build/sweep/fa by the planner. One `signoff run --only drc,lvs,pex` on a generated configuration judges all drawn points, and `signoff extract` writes their netlists. The cascade bench then runs every point that passed at every process and temperature, each state held for the hold of spec.toml, and build/sweep/fa/points.csv gets a row for each point, process and temperature with delay, energy, area and the status ok, noflip, drc, lvs or error (with its reason). A point that does not flip has no delay. Runs are kept by the hash of their deck and netlist, so an interrupted sweep loses only its unfinished runs. The planner draws one finger a device and has floorplans for the buffered adder only, so 30 of the 36 default points end as errors with their reason.
+`attune sweep fa --pratio 0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125` (`make sweep`) sweeps the latch ratios of the full adder: latch pMOS and latch nMOS width over the width of the pass nMOS, from START to STOP in COUNT points. It first adds every process and temperature that pick requires (spec.toml [pick]) and says so, and writes build/sweep/fa/manifest.json with the grid, topology, processes, temperatures and the hold of the cascade bench. Each point is a cell of its own (attune_srpl_fa_x1_p050_n100 for ratios 0.5 and 1.0), drawn into build/sweep/fa by the planner. One `signoff run --only drc,lvs,pex` on a generated configuration judges all drawn points, and `signoff extract` writes their netlists. The cascade bench then runs every point that passed at every process and temperature, each state held for the hold of spec.toml, and build/sweep/fa/points.csv gets a row for each point, process and temperature with delay, energy, area and the status ok, noflip, drc, lvs or error (with its reason). A point that does not flip has no delay. Runs are kept by the hash of their deck and netlist, so an interrupted sweep loses only its unfinished runs. Each latch device takes the least finger count that fits its band. The planner has an arrangement for the buffered adder only, and some points of its grid find no route, so those end as errors with their reason.
 
 ## Template
 
@@ -74,7 +74,7 @@ Rows are 3.36 um high, eight Metal1 tracks of 0.42 um, on the site attune_site o
 
 ## Layout writers
 
-The planner (attune/floorplan.py) turns a topology, its size table and the template into a cell plan, with the rule values of attune/rules.py. Each size table names the writer that draws its cell: PDKMaster with c4m-pdk-ihpsg13g2, or klayout.db with a written reason. A unit test draws every cell with both writers and compares the GDS layer by layer. Without PDKMaster the build stops rather than letting klayout.db stand in for it. The table below is written by `make views`.
+The planner (attune/planner.py) turns a topology, its size table and an arrangement into a cell plan. The arrangement (attune/floorplan.py) gives only the order of the diffusion chains in each band, the n and p devices that share a gate column, and the complementary nets to keep apart. Every position comes from the rule values of attune/rules.py, template.toml and the device widths. Contact and gate columns are 0.285 um apart, the widest finger is 0.95 um in the n band and 0.75 um in the p band, and a device with `fingers = N` is drawn as N gates with source and drain shared in turn. A device too wide for its fingers is an error that names the least finger count that fits. The nets are then routed one by one on a grid of poly, Metal1 and Metal2 by a least-cost search. Each step of the search is checked against the kit's spacing, width and enclosure rules, and a turn, a cut and a step beside the complementary net each cost extra. A net that finds no path rips up the routes in its way, and those are routed again. Pins land on a crossing of the Metal1 and Metal2 tracks of template.toml where one is free, and otherwise off the grid, where the pin-access test lists them. The plan of a cell is kept in build/plans under a hash of the planner's sources, the template and the size table, because the adder takes minutes to route. Each size table names the writer that draws its cell: PDKMaster with c4m-pdk-ihpsg13g2, or klayout.db with a written reason. A unit test draws every cell with both writers and compares the GDS layer by layer. Without PDKMaster the build stops rather than letting klayout.db stand in for it. The table below is written by `make views`.
 
 <!-- writer table: written by attune views -->
 | cell | layout writer | why | area (um2) |
