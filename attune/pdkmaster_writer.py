@@ -1,3 +1,4 @@
+from attune.rules import RULES
 MOSFETS = {"nmos": "sg13g2_lv_nmos", "pmos": "sg13g2_lv_pmos"}
 VIAS = ("Cont", "Via1")
 BULKS = {"nmos": ("GROUND", "VSS"), "pmos": ("POWER", "VDD")}
@@ -86,16 +87,20 @@ def cont_bottom(plan, rect):
     return under.pop()
 
 
-def orientation(plan, rect, layer):
-    """"wide" or "tall" after the plan's pad of layer centred on a cut, or None where it has none."""
+def orientation(plan, rect, layer, pad):
+    """"wide" or "tall" after the plan's pad of layer centred on a cut, or None where it has none.
+
+    pad is the short and the long side of the pad at its least enclosure."""
     x, y = centre(rect)
     for other in plan.rects:
         if other.layer != layer or other is rect:
             continue
         if abs(centre(other)[0] - x) < 1e-6 and abs(centre(other)[1] - y) < 1e-6:
-            width, height = other.x1 - other.x0, other.y1 - other.y0
-            if abs(width - height) > 1e-6:
-                return "wide" if width > height else "tall"
+            width, height = round(other.x1 - other.x0, 3), round(other.y1 - other.y0, 3)
+            if (width, height) == pad[::-1]:
+                return "wide"
+            if (width, height) == pad:
+                return "tall"
     return None
 
 
@@ -165,10 +170,12 @@ def draw(plan, path):
         params = {"bottom": primitive(cont_bottom(plan, rect))} if rect.layer == "Cont" else {}
         # the planner checked its pads in one orientation, which the writer keeps
         if rect.layer == "Via1":
-            params["bottom_enclosure"] = orientation(plan, rect, "Metal1")
-            params["top_enclosure"] = orientation(plan, rect, "Metal2")
+            cut = RULES["V1.a"]
+            params["bottom_enclosure"] = orientation(plan, rect, "Metal1", (round(cut + 2 * RULES["V1.c"], 3), round(cut + 2 * RULES["V1.c1"], 3)))
+            params["top_enclosure"] = orientation(plan, rect, "Metal2", (round(max(cut + 2 * RULES["M2.c"], RULES["M2.a"]), 3), round(cut + 2 * RULES["M2.c1"], 3)))
         else:
-            params["top_enclosure"] = orientation(plan, rect, "Metal1")
+            cont = RULES["Cnt.a"]
+            params["top_enclosure"] = orientation(plan, rect, "Metal1", (cont, round(cont + 2 * RULES["M1.c1"], 3)))
         try:
             if rect.net:
                 layouter.add_wire(net=net(rect.net), wire=via, x=x, y=y, **params)

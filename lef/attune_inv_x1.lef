@@ -11,7 +11,9 @@ MACRO attune_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.535 1.550 1.000 1.930 ;
+        RECT 0.250 0.395 0.540 0.570 ;
+        RECT 0.250 0.570 0.560 0.830 ;
+        RECT 0.250 0.830 0.540 0.845 ;
     END
   END A
   PIN Y
@@ -19,7 +21,9 @@ MACRO attune_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.190 1.050 0.350 2.720 ;
+        RECT 0.175 1.050 0.335 1.535 ;
+        RECT 0.175 1.535 0.625 1.825 ;
+        RECT 0.175 1.825 0.335 2.720 ;
     END
   END Y
   PIN VDD
@@ -28,7 +32,7 @@ MACRO attune_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.760 2.120 0.920 3.205 ;
+        RECT 0.745 2.120 0.905 3.205 ;
         RECT 0.000 3.205 1.440 3.515 ;
     END
   END VDD
@@ -39,7 +43,7 @@ MACRO attune_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.155 1.440 0.155 ;
-        RECT 0.760 0.155 0.920 1.310 ;
+        RECT 0.745 0.155 0.905 1.310 ;
     END
   END VSS
 END attune_inv_x1

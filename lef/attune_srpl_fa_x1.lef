@@ -11,16 +11,9 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.300 0.340 2.680 0.775 ;
-      LAYER Via1 ;
-        RECT 2.335 0.535 2.525 0.725 ;
-        RECT 5.305 0.535 5.495 0.725 ;
-      LAYER Metal2 ;
-        RECT 2.330 0.485 2.530 0.530 ;
-        RECT 5.300 0.485 5.500 0.530 ;
-        RECT 2.285 0.530 5.545 0.730 ;
-        RECT 2.330 0.730 2.530 0.775 ;
-        RECT 5.300 0.730 5.500 0.775 ;
+        RECT 2.270 1.570 2.530 1.730 ;
+        RECT 2.320 1.730 2.480 1.955 ;
+        RECT 2.255 1.955 2.545 2.245 ;
     END
   END A
   PIN A_N
@@ -28,17 +21,10 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.030 1.150 7.250 1.780 ;
-        RECT 7.005 1.780 7.250 2.070 ;
-      LAYER Via1 ;
-        RECT 4.165 1.830 4.355 2.020 ;
-        RECT 7.015 1.830 7.205 2.020 ;
-      LAYER Metal2 ;
-        RECT 4.160 1.780 4.360 1.825 ;
-        RECT 7.010 1.780 7.210 1.825 ;
-        RECT 4.115 1.825 7.255 2.025 ;
-        RECT 4.160 2.025 4.360 2.070 ;
-        RECT 7.010 2.025 7.210 2.070 ;
+        RECT 3.695 1.535 3.985 1.600 ;
+        RECT 7.015 1.000 7.175 1.600 ;
+        RECT 3.260 1.600 7.175 1.760 ;
+        RECT 3.695 1.760 3.985 1.825 ;
     END
   END A_N
   PIN B
@@ -46,7 +32,9 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.040 1.000 4.420 1.410 ;
+        RECT 4.165 1.000 4.325 1.115 ;
+        RECT 4.165 1.115 4.465 1.340 ;
+        RECT 4.175 1.340 4.465 1.405 ;
     END
   END B
   PIN B_N
@@ -54,7 +42,10 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.960 1.000 3.280 1.410 ;
+        RECT 3.025 1.000 3.185 1.180 ;
+        RECT 2.800 1.180 3.185 1.340 ;
+        RECT 2.800 1.340 2.960 1.535 ;
+        RECT 2.735 1.535 3.025 1.825 ;
     END
   END B_N
   PIN CI
@@ -62,18 +53,21 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.565 0.405 11.775 0.695 ;
-        RECT 11.590 0.695 11.750 1.000 ;
-        RECT 11.510 1.000 11.830 1.360 ;
+        RECT 11.415 0.955 11.625 1.000 ;
+        RECT 11.415 1.000 11.735 1.115 ;
+        RECT 11.375 1.115 11.735 1.340 ;
+        RECT 11.375 1.340 11.665 1.405 ;
       LAYER Via1 ;
-        RECT 6.445 0.455 6.635 0.645 ;
-        RECT 11.575 0.455 11.765 0.645 ;
+        RECT 6.430 0.705 6.620 0.895 ;
+        RECT 11.425 1.005 11.615 1.195 ;
       LAYER Metal2 ;
-        RECT 6.440 0.405 6.640 0.450 ;
-        RECT 11.570 0.405 11.770 0.450 ;
-        RECT 6.395 0.450 11.815 0.650 ;
-        RECT 6.440 0.650 6.640 0.695 ;
-        RECT 11.570 0.650 11.770 0.695 ;
+        RECT 6.425 0.655 6.625 0.700 ;
+        RECT 6.425 0.700 8.620 0.900 ;
+        RECT 6.425 0.900 6.625 0.945 ;
+        RECT 8.420 0.900 8.620 1.000 ;
+        RECT 11.420 0.955 11.620 1.000 ;
+        RECT 8.420 1.000 11.620 1.200 ;
+        RECT 11.420 1.200 11.620 1.245 ;
     END
   END CI
   PIN CI_N
@@ -81,18 +75,18 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.425 0.905 10.635 1.000 ;
-        RECT 10.425 1.000 10.810 1.195 ;
-        RECT 10.450 1.195 10.810 1.360 ;
+        RECT 8.155 1.000 8.315 1.405 ;
+        RECT 8.130 1.405 8.340 1.535 ;
+        RECT 8.015 1.535 8.340 1.695 ;
+        RECT 8.015 1.695 8.315 1.760 ;
+        RECT 8.015 1.760 8.305 1.825 ;
       LAYER Via1 ;
-        RECT 8.155 0.955 8.345 1.145 ;
-        RECT 10.435 0.955 10.625 1.145 ;
+        RECT 8.140 1.455 8.330 1.645 ;
+        RECT 10.420 1.455 10.610 1.645 ;
       LAYER Metal2 ;
-        RECT 8.150 0.905 8.350 0.950 ;
-        RECT 10.430 0.905 10.630 0.950 ;
-        RECT 8.105 0.950 10.675 1.150 ;
-        RECT 8.150 1.150 8.350 1.195 ;
-        RECT 10.430 1.150 10.630 1.195 ;
+        RECT 8.135 1.405 8.335 1.450 ;
+        RECT 8.135 1.450 10.660 1.650 ;
+        RECT 8.135 1.650 8.335 1.695 ;
     END
   END CI_N
   PIN S
@@ -100,7 +94,11 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.740 1.050 8.900 2.720 ;
+        RECT 7.535 1.955 7.825 2.020 ;
+        RECT 8.725 1.050 8.885 2.020 ;
+        RECT 7.535 2.020 8.885 2.180 ;
+        RECT 7.535 2.180 7.825 2.245 ;
+        RECT 8.725 2.180 8.885 2.720 ;
     END
   END S
   PIN S_N
@@ -108,7 +106,20 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.870 1.050 14.210 2.720 ;
+        RECT 13.830 0.605 14.040 0.695 ;
+        RECT 13.775 0.695 14.065 0.985 ;
+        RECT 13.855 0.985 14.015 1.310 ;
+      LAYER Via1 ;
+        RECT 13.840 0.655 14.030 0.845 ;
+        RECT 13.985 2.425 14.175 2.615 ;
+      LAYER Metal2 ;
+        RECT 13.835 0.605 14.035 0.650 ;
+        RECT 13.835 0.650 15.175 0.850 ;
+        RECT 13.835 0.850 14.035 0.895 ;
+        RECT 13.980 2.375 14.180 2.420 ;
+        RECT 14.975 0.850 15.175 2.420 ;
+        RECT 13.980 2.420 15.175 2.620 ;
+        RECT 13.980 2.620 14.180 2.665 ;
     END
   END S_N
   PIN CO
@@ -116,7 +127,15 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.290 1.050 17.560 2.720 ;
+        RECT 14.425 1.050 14.585 1.115 ;
+        RECT 14.255 1.115 14.585 1.155 ;
+        RECT 14.255 1.155 14.650 1.365 ;
+        RECT 14.255 1.365 14.545 1.405 ;
+      LAYER Via1 ;
+        RECT 14.410 1.165 14.600 1.355 ;
+        RECT 14.410 1.955 14.600 2.145 ;
+      LAYER Metal2 ;
+        RECT 14.405 1.115 14.605 2.195 ;
     END
   END CO
   PIN CO_N
@@ -124,7 +143,9 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.440 1.050 14.680 2.720 ;
+        RECT 17.275 1.050 17.435 1.115 ;
+        RECT 17.135 1.115 17.435 1.405 ;
+        RECT 17.275 1.405 17.435 2.720 ;
     END
   END CO_N
   PIN VDD
@@ -133,12 +154,12 @@ MACRO attune_srpl_fa_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.190 2.070 0.350 3.205 ;
-        RECT 1.900 2.070 2.060 3.205 ;
-        RECT 9.310 2.120 9.470 3.205 ;
-        RECT 13.300 2.120 13.460 3.205 ;
-        RECT 15.010 2.120 15.170 3.205 ;
-        RECT 16.720 2.120 16.880 3.205 ;
+        RECT 0.175 2.070 0.335 3.205 ;
+        RECT 1.885 2.070 2.045 3.205 ;
+        RECT 9.295 2.120 9.455 3.205 ;
+        RECT 13.285 2.120 13.445 3.205 ;
+        RECT 14.995 2.120 15.155 3.205 ;
+        RECT 16.705 2.120 16.865 3.205 ;
         RECT 0.000 3.205 17.760 3.515 ;
     END
   END VDD
@@ -149,111 +170,177 @@ MACRO attune_srpl_fa_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.155 17.760 0.155 ;
-        RECT 9.310 0.155 9.470 1.310 ;
-        RECT 13.300 0.155 13.460 1.310 ;
-        RECT 15.010 0.155 15.170 1.310 ;
-        RECT 16.720 0.155 16.880 1.310 ;
-        RECT 0.190 0.155 0.350 1.410 ;
-        RECT 1.900 0.155 2.060 1.410 ;
+        RECT 9.295 0.155 9.455 1.310 ;
+        RECT 13.285 0.155 13.445 1.310 ;
+        RECT 14.995 0.155 15.155 1.310 ;
+        RECT 16.705 0.155 16.865 1.310 ;
+        RECT 0.175 0.155 0.335 1.410 ;
+        RECT 1.885 0.155 2.045 1.410 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.750 0.340 5.095 0.600 ;
-      RECT 4.750 0.600 4.910 2.690 ;
-      RECT 4.725 2.690 4.935 2.980 ;
-      RECT 2.470 1.150 2.630 2.690 ;
-      RECT 2.445 2.690 2.655 2.980 ;
-      RECT 0.760 0.340 1.205 0.600 ;
-      RECT 0.760 0.600 0.920 2.690 ;
-      RECT 0.735 2.690 0.945 2.980 ;
-      RECT 7.600 1.150 7.760 2.370 ;
-      RECT 7.575 2.370 7.785 2.660 ;
-      RECT 11.540 1.820 11.800 2.205 ;
-      RECT 12.160 1.000 12.320 1.455 ;
-      RECT 12.135 1.455 12.345 1.600 ;
-      RECT 12.135 1.600 12.505 1.745 ;
-      RECT 12.160 1.745 12.505 1.995 ;
-      RECT 5.890 1.150 6.050 2.735 ;
-      RECT 5.865 2.735 6.075 3.025 ;
-      RECT 8.120 1.820 8.380 2.205 ;
-      RECT 3.610 1.150 3.770 2.235 ;
-      RECT 3.585 2.235 3.795 2.525 ;
-      RECT 5.320 1.820 5.480 2.235 ;
-      RECT 5.295 2.235 5.505 2.525 ;
-      RECT 15.580 0.340 16.025 0.600 ;
-      RECT 15.580 0.600 15.740 2.370 ;
-      RECT 15.555 2.370 15.765 2.660 ;
-      RECT 5.295 0.485 5.505 0.775 ;
-      RECT 5.320 0.775 5.480 1.410 ;
-      RECT 6.435 0.405 6.645 0.695 ;
-      RECT 6.460 0.695 6.620 1.410 ;
-      RECT 9.880 1.000 10.040 1.455 ;
-      RECT 9.855 1.455 10.065 1.745 ;
-      RECT 9.880 1.745 10.040 2.330 ;
-      RECT 8.120 0.905 8.380 1.410 ;
-      RECT 1.330 1.150 1.490 1.670 ;
-      RECT 1.215 1.670 1.490 1.930 ;
-      RECT 1.330 1.930 1.490 2.235 ;
-      RECT 1.305 2.235 1.515 2.525 ;
-      RECT 4.155 1.780 4.365 2.070 ;
-      RECT 4.180 2.070 4.340 2.375 ;
-      RECT 16.150 1.150 16.310 1.670 ;
-      RECT 16.035 1.670 16.310 1.930 ;
-      RECT 16.150 1.930 16.310 2.735 ;
-      RECT 16.125 2.735 16.335 3.025 ;
-      RECT 10.410 2.350 10.570 2.400 ;
-      RECT 11.020 1.000 11.180 2.400 ;
-      RECT 12.730 1.150 12.890 2.400 ;
-      RECT 10.410 2.400 12.890 2.560 ;
-      RECT 10.410 2.560 10.570 2.610 ;
+      RECT 0.720 1.855 0.930 2.145 ;
+      RECT 0.745 2.145 0.905 2.330 ;
+      RECT 8.805 0.395 9.095 0.420 ;
+      RECT 7.585 0.420 9.095 0.580 ;
+      RECT 8.805 0.580 9.095 0.605 ;
+      RECT 7.585 0.580 7.745 1.260 ;
+      RECT 9.865 1.000 10.025 2.020 ;
+      RECT 10.795 1.995 11.085 2.020 ;
+      RECT 9.865 2.020 11.085 2.180 ;
+      RECT 10.795 2.180 11.085 2.205 ;
+      RECT 9.865 2.180 10.025 2.330 ;
+      RECT 2.690 0.520 5.360 0.680 ;
+      RECT 5.200 0.680 5.360 0.920 ;
+      RECT 5.200 0.920 5.465 1.080 ;
+      RECT 5.305 1.080 5.465 1.260 ;
+      RECT 15.950 1.955 16.320 2.245 ;
+      RECT 16.135 2.245 16.295 2.330 ;
+      RECT 14.360 1.945 14.650 2.155 ;
+      RECT 14.425 2.155 14.585 2.720 ;
+      RECT 7.070 2.070 7.330 2.230 ;
+      RECT 7.120 2.230 7.280 2.440 ;
+      RECT 8.270 2.375 8.480 2.440 ;
+      RECT 7.120 2.440 8.480 2.600 ;
+      RECT 8.270 2.600 8.480 2.665 ;
+      RECT 16.535 1.505 16.745 1.570 ;
+      RECT 16.535 1.570 17.055 1.730 ;
+      RECT 16.535 1.730 16.745 1.795 ;
+      RECT 13.855 2.120 14.015 2.375 ;
+      RECT 13.855 2.375 14.185 2.665 ;
+      RECT 13.855 2.665 14.015 2.720 ;
+      RECT 11.005 1.000 11.165 1.600 ;
+      RECT 11.005 1.600 11.880 1.760 ;
+      RECT 12.855 1.955 13.065 2.020 ;
+      RECT 12.715 2.020 13.065 2.245 ;
+      RECT 11.720 1.760 11.880 2.820 ;
+      RECT 12.715 2.245 12.875 2.820 ;
+      RECT 10.810 2.820 12.875 2.980 ;
+      RECT 15.355 0.395 15.645 0.605 ;
+      RECT 15.370 0.605 15.630 0.680 ;
+      RECT 15.420 0.680 15.580 1.070 ;
+      RECT 15.420 1.070 15.725 1.230 ;
+      RECT 15.565 1.230 15.725 1.410 ;
+      RECT 15.565 2.070 15.725 2.520 ;
+      RECT 15.565 2.520 16.345 2.680 ;
+      RECT 10.265 2.375 10.475 2.440 ;
+      RECT 11.225 2.415 11.515 2.440 ;
+      RECT 10.265 2.440 11.515 2.600 ;
+      RECT 11.225 2.600 11.515 2.625 ;
+      RECT 10.265 2.600 10.475 2.665 ;
+      RECT 6.420 0.655 6.630 0.945 ;
+      RECT 6.445 0.945 6.605 1.260 ;
+      RECT 1.315 2.070 1.475 2.455 ;
+      RECT 1.315 2.455 1.645 2.520 ;
+      RECT 0.695 2.520 1.645 2.680 ;
+      RECT 1.435 2.680 1.645 2.745 ;
+      RECT 12.095 1.670 12.355 1.830 ;
+      RECT 12.145 1.830 12.305 2.415 ;
+      RECT 12.080 2.415 12.370 2.625 ;
+      RECT 3.255 2.055 3.465 2.120 ;
+      RECT 3.255 2.120 4.945 2.280 ;
+      RECT 3.255 2.280 3.465 2.345 ;
+      RECT 2.455 1.000 2.615 1.155 ;
+      RECT 2.255 1.155 2.615 1.340 ;
+      RECT 2.255 1.340 2.545 1.365 ;
+      RECT 3.595 1.000 3.755 1.055 ;
+      RECT 3.425 1.055 3.755 1.280 ;
+      RECT 3.425 1.280 3.635 1.345 ;
+      RECT 4.655 0.895 4.945 1.265 ;
+      RECT 12.145 0.770 13.090 0.930 ;
+      RECT 12.145 0.930 12.305 1.115 ;
+      RECT 11.975 1.115 12.305 1.340 ;
+      RECT 11.975 1.340 12.185 1.405 ;
+      RECT 1.535 1.595 1.985 1.805 ;
+      RECT 5.565 0.455 5.775 0.520 ;
+      RECT 5.565 0.520 6.230 0.680 ;
+      RECT 5.565 0.680 5.775 0.745 ;
+      RECT 10.670 0.520 11.930 0.680 ;
+      RECT 0.745 1.150 0.905 1.155 ;
+      RECT 0.720 1.155 0.930 1.605 ;
+      RECT 0.980 0.820 1.475 0.980 ;
+      RECT 1.315 0.980 1.475 1.410 ;
+      RECT 15.355 1.595 15.805 1.620 ;
+      RECT 15.230 1.620 15.805 1.780 ;
+      RECT 15.355 1.780 15.805 1.805 ;
+      RECT 12.715 1.150 12.875 1.255 ;
+      RECT 12.715 1.255 13.065 1.480 ;
+      RECT 12.855 1.480 13.065 1.545 ;
+      RECT 5.875 1.000 6.035 1.115 ;
+      RECT 5.875 1.115 6.205 1.340 ;
+      RECT 5.995 1.340 6.205 1.405 ;
+      RECT 10.435 1.000 10.595 1.405 ;
+      RECT 10.410 1.405 10.620 1.695 ;
+      RECT 16.135 1.150 16.295 1.255 ;
+      RECT 16.110 1.255 16.320 1.705 ;
     LAYER Via1 ;
-      RECT 9.865 1.505 10.055 1.695 ;
-      RECT 12.145 1.505 12.335 1.695 ;
-      RECT 8.155 1.965 8.345 2.155 ;
-      RECT 11.575 1.965 11.765 2.155 ;
-      RECT 1.315 2.285 1.505 2.475 ;
-      RECT 3.595 2.285 3.785 2.475 ;
-      RECT 5.305 2.285 5.495 2.475 ;
-      RECT 7.585 2.420 7.775 2.610 ;
-      RECT 15.565 2.420 15.755 2.610 ;
-      RECT 0.745 2.740 0.935 2.930 ;
-      RECT 2.455 2.740 2.645 2.930 ;
-      RECT 4.735 2.740 4.925 2.930 ;
-      RECT 5.875 2.785 6.065 2.975 ;
-      RECT 16.135 2.785 16.325 2.975 ;
+      RECT 8.855 0.405 9.045 0.595 ;
+      RECT 15.405 0.405 15.595 0.595 ;
+      RECT 5.575 0.505 5.765 0.695 ;
+      RECT 4.705 0.905 4.895 1.095 ;
+      RECT 3.435 1.105 3.625 1.295 ;
+      RECT 2.305 1.165 2.495 1.355 ;
+      RECT 6.005 1.165 6.195 1.355 ;
+      RECT 11.985 1.165 12.175 1.355 ;
+      RECT 0.730 1.205 0.920 1.395 ;
+      RECT 12.865 1.305 13.055 1.495 ;
+      RECT 16.120 1.305 16.310 1.495 ;
+      RECT 16.545 1.555 16.735 1.745 ;
+      RECT 1.585 1.605 1.775 1.795 ;
+      RECT 15.405 1.605 15.595 1.795 ;
+      RECT 0.730 1.905 0.920 2.095 ;
+      RECT 10.845 2.005 11.035 2.195 ;
+      RECT 12.865 2.005 13.055 2.195 ;
+      RECT 16.120 2.005 16.310 2.195 ;
+      RECT 3.265 2.105 3.455 2.295 ;
+      RECT 8.280 2.425 8.470 2.615 ;
+      RECT 10.275 2.425 10.465 2.615 ;
+      RECT 11.275 2.425 11.465 2.615 ;
+      RECT 12.130 2.425 12.320 2.615 ;
+      RECT 1.445 2.505 1.635 2.695 ;
     LAYER Metal2 ;
-      RECT 9.860 1.455 10.060 1.500 ;
-      RECT 12.140 1.455 12.340 1.500 ;
-      RECT 9.815 1.500 12.385 1.700 ;
-      RECT 9.860 1.700 10.060 1.745 ;
-      RECT 12.140 1.700 12.340 1.745 ;
-      RECT 8.150 1.915 8.350 1.960 ;
-      RECT 11.570 1.915 11.770 1.960 ;
-      RECT 8.105 1.960 11.815 2.160 ;
-      RECT 8.150 2.160 8.350 2.205 ;
-      RECT 11.570 2.160 11.770 2.205 ;
-      RECT 1.310 2.235 1.510 2.280 ;
-      RECT 3.590 2.235 3.790 2.280 ;
-      RECT 5.300 2.235 5.500 2.280 ;
-      RECT 1.265 2.280 5.545 2.480 ;
-      RECT 1.310 2.480 1.510 2.525 ;
-      RECT 3.590 2.480 3.790 2.525 ;
-      RECT 5.300 2.480 5.500 2.525 ;
-      RECT 7.580 2.370 7.780 2.415 ;
-      RECT 15.560 2.370 15.760 2.415 ;
-      RECT 7.535 2.415 15.805 2.615 ;
-      RECT 7.580 2.615 7.780 2.660 ;
-      RECT 15.560 2.615 15.760 2.660 ;
-      RECT 0.740 2.690 0.940 2.735 ;
-      RECT 2.450 2.690 2.650 2.735 ;
-      RECT 4.730 2.690 4.930 2.735 ;
-      RECT 0.695 2.735 4.975 2.935 ;
-      RECT 0.740 2.935 0.940 2.980 ;
-      RECT 2.450 2.935 2.650 2.980 ;
-      RECT 4.730 2.935 4.930 2.980 ;
-      RECT 5.870 2.735 6.070 3.050 ;
-      RECT 16.130 2.735 16.330 3.050 ;
-      RECT 5.870 3.050 16.330 3.250 ;
+      RECT 8.850 0.150 15.600 0.350 ;
+      RECT 8.850 0.350 9.050 0.645 ;
+      RECT 15.400 0.350 15.600 0.645 ;
+      RECT 2.300 0.300 4.900 0.500 ;
+      RECT 5.570 0.455 5.770 0.500 ;
+      RECT 4.700 0.500 5.770 0.700 ;
+      RECT 5.570 0.700 5.770 0.745 ;
+      RECT 4.700 0.700 4.900 1.145 ;
+      RECT 2.300 0.500 2.500 1.160 ;
+      RECT 0.725 1.155 0.925 1.200 ;
+      RECT 1.580 1.160 2.500 1.200 ;
+      RECT 0.725 1.200 2.500 1.360 ;
+      RECT 0.725 1.360 1.780 1.400 ;
+      RECT 2.300 1.360 2.500 1.405 ;
+      RECT 1.580 1.400 1.780 1.845 ;
+      RECT 0.725 1.400 0.925 2.145 ;
+      RECT 10.840 1.955 11.040 2.000 ;
+      RECT 11.980 1.115 12.180 2.000 ;
+      RECT 10.840 2.000 12.180 2.200 ;
+      RECT 10.840 2.200 11.040 2.245 ;
+      RECT 12.860 1.255 13.060 2.245 ;
+      RECT 11.225 2.420 12.370 2.620 ;
+      RECT 8.275 2.375 8.475 2.420 ;
+      RECT 10.270 2.375 10.470 2.420 ;
+      RECT 8.275 2.420 10.470 2.620 ;
+      RECT 8.275 2.620 8.475 2.665 ;
+      RECT 10.270 2.620 10.470 2.665 ;
+      RECT 3.260 1.100 3.675 1.300 ;
+      RECT 1.440 2.455 1.640 2.500 ;
+      RECT 3.260 1.300 3.460 2.500 ;
+      RECT 1.440 2.500 3.460 2.700 ;
+      RECT 1.440 2.700 1.640 2.745 ;
+      RECT 16.115 1.255 16.315 1.300 ;
+      RECT 15.400 1.300 16.315 1.500 ;
+      RECT 16.115 1.500 16.315 1.550 ;
+      RECT 16.540 1.505 16.740 1.550 ;
+      RECT 16.115 1.550 16.740 1.750 ;
+      RECT 16.540 1.750 16.740 1.795 ;
+      RECT 16.115 1.750 16.315 2.245 ;
+      RECT 6.000 1.115 6.200 2.900 ;
+      RECT 15.400 1.500 15.600 2.900 ;
+      RECT 6.000 2.900 15.600 3.100 ;
   END
 END attune_srpl_fa_x1
