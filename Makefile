@@ -7,6 +7,10 @@ ATTUNE = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.cli
 all: $(INSTALLED)
 	$(ATTUNE) build core
 
+# one cell, as in make cell CELL=attune_inv_x1
+cell: $(INSTALLED)
+	$(ATTUNE) build $(CELL)
+
 views: all
 	$(ATTUNE) views
 
@@ -59,4 +63,4 @@ wiring: all
 	signoff extract signoff/attune.toml
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all views test wiring lib lib-install block timing sweep sweep-ci
+.PHONY: all cell views test wiring lib lib-install block timing sweep sweep-ci

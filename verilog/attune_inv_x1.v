@@ -8,7 +8,7 @@ module attune_inv_x1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.041018:0.060108:0.085568, 0.040034:0.057405:0.083262);
+        (A => Y) = (0.040751:0.059698:0.084993, 0.039767:0.056998:0.082668);
     endspecify
 endmodule
 `endcelldefine
