@@ -481,6 +481,9 @@ class Truth:
             text += "".join(instance_line(instance) for instance in instances)
         saved = "v(vdd) " + " ".join(vectors([net for _, _, net in self.pins(variant)]) for variant in self.variants)
         # the states are read settled, so the step is left to ngspice; a 10 ps limit cost four times the run time
+        # trapezoidal integration stalled at 56 ns at tt 27 C on the planner's adder (timestep too
+        # small at adder_a_n), so the truth bench integrates with gear
+        text += ".option method=gear\n"
         text += f".tran {TRUTH_GRID_NS * 1000:g}p {self.stop:g}n\n"
         return text + control(["run", f"linearize {saved}", f"wrdata {self.name}.txt {saved}"])
 

@@ -102,6 +102,7 @@ xchain_carry_s high vss vss high chain_s chain_s_n chain_carry_s_s chain_carry_s
 xchain_control_s chain_s chain_s_n vss high vss high chain_control_s_s chain_control_s_s_n chain_control_s_co chain_control_s_co_n vdd vss attune_srpl_fa_x1
 xchain_carry_co high vss vss high chain_co chain_co_n chain_carry_co_s chain_carry_co_s_n chain_carry_co_co chain_carry_co_co_n vdd vss attune_srpl_fa_x1
 xchain_control_co chain_co chain_co_n vss high vss high chain_control_co_s chain_control_co_s_n chain_control_co_co chain_control_co_co_n vdd vss attune_srpl_fa_x1
+.option method=gear
 .tran 100p 324n
 .control
 set num_threads=1

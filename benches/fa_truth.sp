@@ -75,6 +75,7 @@ xinput_carry_s high vss vss high input_s input_s_n input_carry_s_s input_carry_s
 xinput_control_s input_s input_s_n vss high vss high input_control_s_s input_control_s_s_n input_control_s_co input_control_s_co_n vdd vss attune_srpl_fa_x1
 xinput_carry_co high vss vss high input_co input_co_n input_carry_co_s input_carry_co_s_n input_carry_co_co input_carry_co_co_n vdd vss attune_srpl_fa_x1
 xinput_control_co input_co input_co_n vss high vss high input_control_co_s input_control_co_s_n input_control_co_co input_control_co_co_n vdd vss attune_srpl_fa_x1
+.option method=gear
 .tran 100p 260n
 .control
 set num_threads=1

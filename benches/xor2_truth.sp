@@ -26,6 +26,7 @@ xinput_in_b source_b input_b input_b_n vdd vss attune_srpl_in_x1
 xinput_test input_a input_a_n input_b input_b_n input_y input_y_n vdd vss attune_srpl_xor2_x1
 xinput_pass_y input_y input_y_n vss high input_pass_y_y input_pass_y_y_n vdd vss attune_srpl_xor2_x1
 xinput_control_y vss high input_y input_y_n input_control_y_y input_control_y_y_n vdd vss attune_srpl_xor2_x1
+.option method=gear
 .tran 100p 68n
 .control
 set num_threads=1
