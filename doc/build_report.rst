@@ -345,6 +345,73 @@ of a femtofarad. The variants are not committed. The input cell was not
 redrawn, because its whole wiring is worth 6.9% of its delay and 1.7% of its
 skew, so no redraw can gain the 5% that a change must show.
 
+Planner drawing
+---------------
+
+The five core cells are now drawn by the planner (attune/planner.py) from an
+arrangement each, with no coordinate in attune/floorplan.py. The adder keeps the
+order of the hand drawing, so it is 37 sites (59.67 um2) as before, and the
+XOR2, inverter, input cell and tap keep their widths too. Every check of
+``signoff run`` on the new drawing passed except the listed rows, and the
+pin-access test (``python -m attune.pin_access core``) found an access point
+for 42 of 42 pins, placed R0 and MX, 10 of them off the track crossings (the
+inverter's A, the XOR2's B and B_N, the adder's A and CO).
+
+The planner took 0.3 s for the inverter, 3 s for the input cell, 8 s for the
+XOR2 and 250 to 540 s for the adder on one core, the adder's time depending on
+the load of the machine. The adder's figures on the new drawing, from the
+``signoff run`` of this change, beside the hand redraw's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Adder
+     - Wiring (fF)
+     - tt 27 C delay / energy
+     - ss -40 C delay
+   * - first drawing
+     - 18.35
+     - 581 ps / 140 fJ
+     - 954 ps
+   * - hand redraw
+     - 17.50
+     - 523.5 ps / 128.9 fJ
+     - 861.6 ps
+   * - planner
+     - 18.72
+     - 543.9 ps / 129.6 fJ
+     - 900.9 ps
+
+The planner's routes are 7% longer in capacitance than the hand redraw's. The
+router weighs length, turns, cuts and nearness to the complementary net, not
+capacitance, and its Metal2 lanes take the via pads of the least enclosure in
+either orientation, so the lanes over the n band carry more jogs.
+
+The chain bench's sum chain (each adder's S into the next adder's A) at ss
+-40 C gave 595.6 / 488.6 / 527.5 ps in ngspice for the rising stages of fa0,
+fa1 and fa2, against 592.7 / 495.5 / 533.1 ps on the hand redraw, and 629.7 /
+545.5 / 523.5 ps against 646.6 / 558.6 / 535.7 ps falling (doc/chain.rst). The
+routed slice's worst path at ss -40 C ran from neg to carry[3] in 1254.6 ps in
+OpenSTA and 1496.3 ps in the path bench, against neg to carry[2] in 1284.5 and
+1476.9 ps before (doc/timing.rst), with fa3 at 764.4 ps in the bench.
+
+The truth benches now integrate with gear. With the trapezoidal rule, ngspice
+stopped at 56 ns of the adder's truth bench at tt 27 C on the new drawing
+("timestep too small" at adder_a_n), and the other eleven runs were unchanged.
+
+Fingers and the sweep grid
+--------------------------
+
+The adder at twice its X1 widths, every device in two fingers, planned in 365
+to 408 s to 79 sites and passed drc, lvs and pex in a ``signoff run --only
+drc,lvs,pex`` of its own. Of the default grid (pratio and nratio 0.5 to 3.0 in
+six steps, each latch device in the least finger count that fits its band), a
+run with three workers planned p050_n050 and found no route for p050_n100 (CL)
+and p050_n150 (H) after twelve orders of the nets, taking 7 and 16 minutes; the
+rest of the grid was not planned in the time of this change, and ``make
+sweep`` was not run. test_default_grid_every_point plans all 36 points with
+ATTUNE_SLOW=1 and stands as a listed miss.
+
 Liberty
 -------
 

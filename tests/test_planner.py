@@ -159,3 +159,20 @@ def test_plan_keeps_its_own_rules():
                                                    (0.95, 0.95, 1), (1.8, 0.95, 2), (0.96, 0.95, 2)])
 def test_least_fingers(width, limit, fingers):
     assert least_fingers(width, limit) == fingers
+
+
+# plan cache
+
+def test_cached_plan_is_reused_and_a_garbled_one_replanned(tmp_path, monkeypatch):
+    from attune import floorplan
+
+    monkeypatch.setenv("ATTUNE_PLANS", str(tmp_path))
+    table = sizes("attune_inv_x1")
+    first = floorplan.plan_cell("attune_inv_x1", template(), table)
+    (path,) = tmp_path.glob("attune_inv_x1.*.json")
+    assert floorplan.plan_cell("attune_inv_x1", template(), table).to_dict() == first.to_dict()
+    path.write_text('{"cell": "attune_inv_x1", "rects": [')
+    assert floorplan.plan_cell("attune_inv_x1", template(), table).to_dict() == first.to_dict()
+    table["devices"]["n"]["width"] = 0.6
+    floorplan.plan_cell("attune_inv_x1", template(), table)
+    assert len(list(tmp_path.glob("attune_inv_x1.*.json"))) == 2
