@@ -382,7 +382,13 @@ the load of the machine. The adder's figures on the new drawing, from the
      - 543.9 ps / 129.6 fJ
      - 900.9 ps
 
-The planner's routes are 7% longer in capacitance than the hand redraw's. The
+``make wiring`` on the same drawing (doc/wiring.rst) gave the XOR2 3.927 fF of
+wiring against 3.634 fF drawn by hand, and 315.4 ps and 44.87 fJ at tt 27 C
+against 299.7 ps and 42.49 fJ. The input cell has 4.436 fF against 3.193 fF.
+The largest coupling between complementary nodes of the adder fell from 1.214
+fF (H to H_N) to 0.464 fF (CI to CI_N), because a step beside its complement
+costs the router extra. The planner's routes are 7% larger in capacitance than
+the hand redraw's for the adder. The
 router weighs length, turns, cuts and nearness to the complementary net, not
 capacitance, and its Metal2 lanes take the via pads of the least enclosure in
 either orientation, so the lanes over the n band carry more jogs.
@@ -406,10 +412,11 @@ The adder at twice its X1 widths, every device in two fingers, planned in 365
 to 408 s to 79 sites and passed drc, lvs and pex in a ``signoff run --only
 drc,lvs,pex`` of its own. Of the default grid (pratio and nratio 0.5 to 3.0 in
 six steps, each latch device in the least finger count that fits its band), a
-run with three workers planned p050_n050 and found no route for p050_n100 (CL)
-and p050_n150 (H) after twelve orders of the nets, taking 7 and 16 minutes; the
-rest of the grid was not planned in the time of this change, and ``make
-sweep`` was not run. test_default_grid_every_point plans all 36 points with
+run with three workers planned p050_n050 and p050_n250 (the latter in 17
+minutes, its latch nMOS in two fingers, 47 sites) and found no route for
+p050_n100 (CL) and p050_n150 (H) after twelve orders of the nets, taking 7 and
+16 minutes. The rest of the grid was not planned in the time of this change,
+and ``make sweep`` was not run. test_default_grid_every_point plans all 36 points with
 ATTUNE_SLOW=1 and stands as a listed miss.
 
 Liberty
