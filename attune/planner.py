@@ -40,7 +40,7 @@ Y_STEP = 0.05
 # weight of the distance estimate in the search; above 1 the search looks at fewer nodes
 # and may miss the least-cost path by a little
 GREED = 1.0
-MAX_ATTEMPTS = 12
+MAX_ATTEMPTS = 4
 MAX_REPAIRS = 20
 # crossing another net's route costs this much, more for a net ripped up before
 RIP_COST = 3.0

@@ -180,11 +180,35 @@ def read_points(path):
 
 # drawing
 
+def plan_point(name, template, sizes):
+    from attune.floorplan import plan_cell
+
+    started = time.monotonic()
+    try:
+        return name, plan_cell(name, template, sizes), time.monotonic() - started
+    except PlanError as error:
+        return name, str(error), time.monotonic() - started
+
+
+def plan_points(points, template, tables):
+    """Plan the points on every core at once, since an adder takes minutes; {name: plan or reason}."""
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+
+    workers = max(1, min(len(points), len(os.sched_getaffinity(0))))
+    plans = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(plan_point, point.name, template, tables[point.name]) for point in points]
+        for future in as_completed(futures):
+            name, plan, seconds = future.result()
+            plans[name] = plan
+            print(f"{name}: {'planned' if not isinstance(plan, str) else 'not planned'} in {seconds:.0f} s", flush=True)
+    return plans
+
+
 def draw(points, folder, template, base_path):
     """Draw each point into folder; returns {point name: (area um2, None)} or (None, reason) where it cannot be drawn."""
     from attune.cdl import write_cdl
     from attune.cli import choose_writer
-    from attune.floorplan import plan_cell
     from attune.lef import write_lef
     from attune.planner import Geometry
 
@@ -192,12 +216,13 @@ def draw(points, folder, template, base_path):
     geometry = Geometry(template)
     limits = {"nmos": geometry.n_max, "pmos": geometry.p_max}
     drawn = {}
+    tables = {point.name: sizes_of(point, base, limits) for point in points}
+    plans = plan_points(points, template, tables)
     for point in points:
-        sizes = sizes_of(point, base, limits)
-        try:
-            plan = plan_cell(point.name, template, sizes)
-        except PlanError as error:
-            drawn[point.name] = (None, str(error))
+        sizes = tables[point.name]
+        plan = plans[point.name]
+        if isinstance(plan, str):
+            drawn[point.name] = (None, plan)
             continue
         write_atomic(folder / "sizes" / f"{point.name}.toml", sizes_text(point, sizes))
         _, writer, _ = choose_writer(point.name, sizes)

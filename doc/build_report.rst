@@ -416,7 +416,10 @@ run with three workers planned p050_n050 and p050_n250 (the latter in 17
 minutes, its latch nMOS in two fingers, 47 sites) and found no route for
 p050_n100 (CL) and p050_n150 (H) after twelve orders of the nets, taking 7 and
 16 minutes. The rest of the grid was not planned in the time of this change,
-and ``make sweep`` was not run. test_default_grid_every_point plans all 36 points with
+and ``make sweep`` was not run. These runs tried twelve orders of the nets.
+The planner now stops after four, the count that the X1 adder needs, so that a
+point without a route ends in about a third of that time; the two points of
+the CI sweep are planned at once on two cores. test_default_grid_every_point plans all 36 points with
 ATTUNE_SLOW=1 and stands as a listed miss.
 
 Liberty
