@@ -241,6 +241,7 @@ def draw(points, folder, template, base_path):
         name = f"attune_tap.{kind}"
         if not (source / name).is_file():
             raise SweepError(f"{source / name}: file not found; run make")
+        (folder / kind).mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source / name, folder / kind / name)
     return drawn
 

@@ -418,8 +418,11 @@ p050_n100 (CL) and p050_n150 (H) after twelve orders of the nets, taking 7 and
 16 minutes. The rest of the grid was not planned in the time of this change,
 and ``make sweep`` was not run. These runs tried twelve orders of the nets.
 The planner now stops after four, the count that the X1 adder needs, so that a
-point without a route ends in about a third of that time; the two points of
-the CI sweep are planned at once on two cores. test_default_grid_every_point plans all 36 points with
+point without a route ends in about a third of that time. The two points of
+the CI sweep are planned at once on two cores, and with four orders neither
+found a route in ``make sweep-ci`` (p100_n050 after 425 s, p100_n100 after 211
+s, on a loaded machine), so the CI sweep now ends with status error on both
+and runs no cascade. test_default_grid_every_point plans all 36 points with
 ATTUNE_SLOW=1 and stands as a listed miss.
 
 Liberty

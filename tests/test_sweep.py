@@ -153,3 +153,19 @@ def test_result_kept_for_the_same_inputs(tmp_path):
     assert sweep.kept(sweep.Run("p", "tt", 27, 1.2, 20, tmp_path, "deck", tmp_path / "p.spice", "abd")) is None
     (tmp_path / "result.json").write_text('{"inputs": "abc", "figu')
     assert sweep.kept(run) is None
+
+
+def test_points_that_all_fail_to_plan_leave_reasons(tmp_path, monkeypatch):
+    # no point planned: each gets its reason, and the folder still takes the tap
+    from attune.tables import load_template
+
+    fake = tmp_path / "project"
+    for folder, kind in (("build/gds", "gds"), ("cdl", "cdl"), ("lef", "lef")):
+        (fake / folder).mkdir(parents=True)
+        (fake / folder / f"attune_tap.{kind}").write_text("tap\n")
+    monkeypatch.setattr(sweep, "ROOT", fake)
+    points = [Point("fa", "srpl_fa", 1.0, 0.5), Point("fa", "srpl_fa", 1.0, 1.0)]
+    monkeypatch.setattr(sweep, "plan_points", lambda points, template, tables: {point.name: "no route for CL" for point in points})
+    drawn = sweep.draw(points, tmp_path / "out", load_template(ROOT / "template.toml"), ROOT / "sizes" / "attune_srpl_fa_x1.toml")
+    assert drawn == {point.name: (None, "no route for CL") for point in points}
+    assert (tmp_path / "out" / "gds" / "attune_tap.gds").read_text() == "tap\n"
