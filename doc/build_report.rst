@@ -350,7 +350,7 @@ Planner drawing
 
 The five core cells are now drawn by the planner (attune/planner.py) from an
 arrangement each, with no coordinate in attune/floorplan.py. The adder keeps the
-order of the hand drawing, so it is 37 sites (59.67 um2) as before, and the
+order of the fixed-coordinate drawing, so it is 37 sites (59.67 um2) as before, and the
 XOR2, inverter, input cell and tap keep their widths too. Every check of
 ``signoff run`` on the new drawing passed except the listed rows, and the
 pin-access test (``python -m attune.pin_access core``) found an access point
@@ -360,7 +360,7 @@ inverter's A, the XOR2's B and B_N, the adder's A and CO).
 The planner took 0.3 s for the inverter, 3 s for the input cell, 8 s for the
 XOR2 and 250 to 540 s for the adder on one core, the adder's time depending on
 the load of the machine. The adder's figures on the new drawing, from the
-``signoff run`` of this change, beside the hand redraw's:
+``signoff run`` of this change, beside the fixed-coordinate drawing's:
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ the load of the machine. The adder's figures on the new drawing, from the
      - 18.35
      - 581 ps / 140 fJ
      - 954 ps
-   * - hand redraw
+   * - fixed-coordinate redraw
      - 17.50
      - 523.5 ps / 128.9 fJ
      - 861.6 ps
@@ -383,19 +383,19 @@ the load of the machine. The adder's figures on the new drawing, from the
      - 900.9 ps
 
 ``make wiring`` on the same drawing (doc/wiring.rst) gave the XOR2 3.927 fF of
-wiring against 3.634 fF drawn by hand, and 315.4 ps and 44.87 fJ at tt 27 C
+wiring against 3.634 fF in the fixed-coordinate drawing, and 315.4 ps and 44.87 fJ at tt 27 C
 against 299.7 ps and 42.49 fJ. The input cell has 4.436 fF against 3.193 fF.
 The largest coupling between complementary nodes of the adder fell from 1.214
 fF (H to H_N) to 0.464 fF (CI to CI_N), because a step beside its complement
 costs the router extra. The planner's routes are 7% larger in capacitance than
-the hand redraw's for the adder. The
+the fixed-coordinate redraw's for the adder. The
 router weighs length, turns, cuts and nearness to the complementary net, not
 capacitance, and its Metal2 lanes take the via pads of the least enclosure in
 either orientation, so the lanes over the n band carry more jogs.
 
 The chain bench's sum chain (each adder's S into the next adder's A) at ss
 -40 C gave 595.6 / 488.6 / 527.5 ps in ngspice for the rising stages of fa0,
-fa1 and fa2, against 592.7 / 495.5 / 533.1 ps on the hand redraw, and 629.7 /
+fa1 and fa2, against 592.7 / 495.5 / 533.1 ps on the fixed-coordinate redraw, and 629.7 /
 545.5 / 523.5 ps against 646.6 / 558.6 / 535.7 ps falling (doc/chain.rst). The
 routed slice's worst path at ss -40 C ran from neg to carry[3] in 1254.6 ps in
 OpenSTA and 1496.3 ps in the path bench, against neg to carry[2] in 1284.5 and
