@@ -25,12 +25,16 @@ RUNS = ROOT / "build" / "char"
 EXTRACT_COMMAND = "signoff extract signoff/attune.toml"
 CORE = ("attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1", "attune_srpl_fa_x1", "attune_srpl_in_x1")
 
-# every input is driven by the library's output stage (DRIVERS), whose own input is a straight ramp of
+# a pass input is driven by the library's output stage (DRIVERS), whose own input is a straight ramp of
 # one of RAMPS_NS between the slew thresholds. The internal nodes that feed an output stage in the
 # library move in 110 to 270 ps (20% to 80%, carry ripple of extracted adders at tt and sf), so the ramps
 # span them with a margin on either side. Tables are indexed by the slew that the driver gives into the
 # pin's fitted capacitance, which is the slew that a timer computes at the pin.
 RAMPS_NS = (0.04, 0.08, 0.15, 0.27, 0.5)
+# an input that reaches only transistor gates is driven from an ideal source whose edge is the driver
+# waveform at one of SLEWS_NS (20% to 80%), and its tables are indexed by that slew. The slews span the
+# output transitions of the library (10 to 494 ps over the five sign-off corners) up to default_max_transition.
+SLEWS_NS = (0.01, 0.025, 0.07, 0.19, 0.5)
 LOADS_PF = (0.001, 0.003, 0.008, 0.02, 0.05)
 DELAY_SHARE = 0.5
 SLEW_LOW = 0.2
@@ -143,6 +147,7 @@ class Cell:
     inputs: tuple
     outputs: tuple
     expressions: dict = field(hash=False)
+    gates: tuple = ()
 
     @property
     def primaries(self):
@@ -150,6 +155,15 @@ class Cell:
 
     def complement(self, name):
         return f"{name}_N" if f"{name}_N" in self.inputs else None
+
+    def sourced(self, pin):
+        """Whether a pin and its complement are driven from ideal sources, as inputs that reach only gates."""
+        pair = [pin] + ([self.complement(pin)] if self.complement(pin) else [])
+        kinds = {name in self.gates for name in pair}
+        if len(kinds) > 1:
+            raise CharError(f"{self.name}: of the pair {' and '.join(pair)}, one reaches only gates and the "
+                            "other a source or drain, so they cannot be driven alike")
+        return kinds.pop()
 
     def respond(self, state):
         return {output: parse_function(self.expressions[output])(state) for output in self.outputs}
@@ -183,7 +197,8 @@ def load_cell(name, root=ROOT):
             expressions[output] = f"~({known[output[:-2]]})"
         else:
             raise CharError(f"{name}: topology {topology.name} has no function for output {output}")
-    return Cell(name, topology.name, tuple(topology.inputs), tuple(topology.outputs), expressions)
+    return Cell(name, topology.name, tuple(topology.inputs), tuple(topology.outputs), expressions,
+                topology.gate_inputs)
 
 
 @dataclass(frozen=True)
@@ -333,6 +348,36 @@ def point(i, j):
     return f"{i}{j}"
 
 
+def source_shape(shape, where):
+    """The driver waveform as [(time, share)], checked to rise from share 0 to share 1."""
+    if not shape:
+        raise CharError(f"{where}: no driver waveform for the ideal sources of its gate inputs")
+    try:
+        times, shares = zip(*((float(time), float(share)) for time, share in shape))
+    except (TypeError, ValueError):
+        raise CharError(f"{where}: the driver waveform {shape!r} is not a list of [time, share]") from None
+    rising = all(second > first for values in (times, shares) for first, second in zip(values, values[1:]))
+    if not rising or (shares[0], shares[-1]) != (0, 1):
+        raise CharError(f"{where}: the driver waveform {shape!r} does not rise steadily from share 0 to share 1")
+    return list(zip(times, shares))
+
+
+def ideal(name, node, shape, slew_ns, rising, vdd):
+    """An ideal source of node whose edges follow shape at a 20% to 80% slew of slew_ns: it leaves its first
+    level at START_NS and comes back HOLD_NS later, as pwl does."""
+    times, shares = zip(*shape)
+    scale = slew_ns / (interpolate(shares, times, SLEW_HIGH) - interpolate(shares, times, SLEW_LOW))
+    length = (times[-1] - times[0]) * scale
+    if length >= HOLD_NS:
+        raise CharError(f"{name}: an edge of {length:.3f} ns at a {slew_ns * 1000:g} ps slew does not end within "
+                        f"the {HOLD_NS:g} ns that each level is held")
+    points = [(0.0, 0.0)]
+    for begin, away in ((START_NS, True), (START_NS + HOLD_NS, False)):
+        points += [(begin + (time - times[0]) * scale, share if away else 1 - share) for time, share in shape]
+    text = " ".join(f"{time:.5f}n {(share if rising else 1 - share) * vdd:.6g}" for time, share in points)
+    return f"{name} {node} 0 pwl({text})\n"
+
+
 @dataclass(frozen=True)
 class Drive:
     """The driver cell and its ports, which every deck of a corner places in front of its inputs."""
@@ -366,23 +411,38 @@ def deck_head(title, corner, netlists):
             + ["vss vss 0 0\n", "vhigh high 0 {vdd}\n", "vdrive vdrive 0 {vdd}\n"])
 
 
-def arc_deck(cell, arc, corner, ports, drive, netlist):
+def arc_deck(cell, arc, corner, ports, drive, netlist, shape=None):
+    """Every point of an arc's tables: a gate input and its complement on ideal sources of the driver
+    waveform (shape), any other input behind the driver."""
     side = cell.rails(dict(arc.side))
-    lines = deck_head(f"{cell.name} arc {arc.label} behind {drive.cell}", corner, (netlist, drive.netlist))
+    sourced = cell.sourced(arc.pin)
+    if sourced:
+        shape = source_shape(shape, f"{cell.name} arc {arc.label}")
+        lines = deck_head(f"{cell.name} arc {arc.label} from ideal sources", corner, (netlist,))
+    else:
+        lines = deck_head(f"{cell.name} arc {arc.label} behind {drive.cell}", corner, (netlist, drive.netlist))
     vectors = []
     complement = cell.complement(arc.pin)
+
+    def feed(name, node, slew, rising):
+        if sourced:
+            return ideal(f"v{node}", node, shape, SLEWS_NS[i], rising, corner.vdd), f"i(v{node})"
+        return drive.stage(name, f"v{node}", ramp(slew), rising, node), f"i(vq{name})"
+
     for i, slew in enumerate(RAMPS_NS):
         for j, load in enumerate(LOADS_PF):
             tag = point(i, j)
             nets = {"VDD": f"vdd{tag}", "VSS": "vss"}
             lines.append(f"vdd{tag} vdd{tag} 0 {{vdd}}\n")
-            lines.append(drive.stage(f"d{tag}", f"vin{tag}", ramp(slew), True, f"in{tag}"))
+            source, current = feed(f"d{tag}", f"in{tag}", slew, True)
+            lines.append(source)
             nets[arc.pin] = f"in{tag}"
-            vectors += [f"v(in{tag})", f"i(vdd{tag})", f"i(vqd{tag})"]
+            vectors += [f"v(in{tag})", f"i(vdd{tag})", current]
             if complement:
-                lines.append(drive.stage(f"dn{tag}", f"vinn{tag}", ramp(slew), False, f"inn{tag}"))
+                source, current = feed(f"dn{tag}", f"inn{tag}", slew, False)
+                lines.append(source)
                 nets[complement] = f"inn{tag}"
-                vectors += [f"v(inn{tag})", f"i(vqdn{tag})"]
+                vectors += [f"v(inn{tag})", current]
             for name, level in side.items():
                 nets[name] = "high" if level else "vss"
             for output in cell.outputs:
@@ -490,20 +550,26 @@ def digest(deck, netlists, init_text):
     return found.hexdigest()
 
 
-def plan(cells, corner, extracted=EXTRACTED, runs=RUNS, init=None, drive=None):
+def grid_run(corner, drive, runs=RUNS, init=None):
+    init_text = Path(init).read_text() if init else ""
+    deck = grid_deck(corner, drive)
+    return Run(None, corner, "grid", None, Path(runs) / corner.name / "grid", deck, (drive.netlist,),
+               digest(deck, (drive.netlist,), init_text))
+
+
+def plan(cells, corner, extracted=EXTRACTED, runs=RUNS, init=None, drive=None, shape=None):
+    """The arc and leakage runs of every cell; shape is the driver waveform of the corner, which the ideal
+    sources of gate inputs follow."""
     planned = []
     init_text = Path(init).read_text() if init else ""
     drive = drive or drive_of(driver([cell.name for cell in cells], corner.early), extracted)
-    grid = grid_deck(corner, drive)
-    planned.append(Run(None, corner, "grid", None, Path(runs) / corner.name / "grid", grid, (drive.netlist,),
-                       digest(grid, (drive.netlist,), init_text)))
     for cell in cells:
         if not cell.outputs:
             continue
         netlist = netlist_of(cell, corner.name, extracted)
         ports = subcircuit_ports(netlist, cell.name)
-        jobs = [("arc", arc, arc_deck(cell, arc, corner, ports, drive, netlist), (netlist, drive.netlist))
-                for arc in arcs(cell)]
+        jobs = [("arc", arc, arc_deck(cell, arc, corner, ports, drive, netlist, shape),
+                 (netlist,) if cell.sourced(arc.pin) else (netlist, drive.netlist)) for arc in arcs(cell)]
         jobs.append(("leakage", None, leakage_deck(cell, corner, ports), (netlist,)))
         for kind, arc, deck, files in jobs:
             folder = Path(runs) / corner.name / cell.name / (arc.label if arc else "leakage")
@@ -629,16 +695,24 @@ def measure(run):
         return found
 
     complement = run.cell.complement(run.arc.pin)
+    sourced = run.cell.sourced(run.arc.pin)
     points = {}
     for i, slew in enumerate(RAMPS_NS):
         for j, load in enumerate(LOADS_PF):
             tag = point(i, j)
             entry = {}
             for edge, begin, end in EDGES:
-                middle = begin + ramp(slew) * DELAY_SHARE
-                pins = {run.arc.pin: pin_edge(table, run, tag, "in", "d", edge == "rise", begin, end, middle, vdd)}
-                if complement:
-                    pins[complement] = pin_edge(table, run, tag, "inn", "dn", edge != "rise", begin, end, middle, vdd)
+                if sourced:
+                    pins = {run.arc.pin: sourced_edge(table, run, f"in{tag}", edge == "rise", begin, end, vdd)}
+                    if complement:
+                        pins[complement] = sourced_edge(table, run, f"inn{tag}", edge != "rise", begin, end, vdd)
+                    middle = pins[run.arc.pin]["t50_ns"]
+                else:
+                    middle = begin + ramp(slew) * DELAY_SHARE
+                    pins = {run.arc.pin: pin_edge(table, run, tag, "in", "d", edge == "rise", begin, end, middle, vdd)}
+                    if complement:
+                        pins[complement] = pin_edge(table, run, tag, "inn", "dn", edge != "rise", begin, end, middle,
+                                                    vdd)
                 outputs = {}
                 charged = 0.0
                 for output, sense in run.arc.senses:
@@ -661,6 +735,12 @@ def pin_edge(table, run, tag, node, driver_name, rising, begin, end, middle, vdd
     found = driven(table, run, f"v({node}{tag})", rising, begin, end, middle, vdd)
     found["charge_c"] = -charge(table, f"i(vq{driver_name}{tag})", begin, end)
     return found
+
+
+def sourced_edge(table, run, node, rising, begin, end, vdd):
+    """A pin on an ideal source: its 50% time, its slew and the charge that the source puts into it."""
+    found = transition(table, run, f"v({node})", rising, begin, end, begin, vdd)
+    return {"t50_ns": found["t50_ns"], "slew_ns": found["slew_ns"], "charge_c": charge(table, f"i(v{node})", begin, end)}
 
 
 def driven(table, run, name, rising, begin, end, middle, vdd):
@@ -736,39 +816,56 @@ def fit(grid, edge, delays):
 
 
 def pin_loads(cell, corner, measured, grid):
-    """Per (pin, edge) of every input: the fitted capacitance, taken over the side states as the largest at a
-    late corner and the least at an early one, with each side's fit and the charge over VDD."""
+    """Per (pin, edge) of every input: its capacitance, taken over the side states as the largest at a late
+    corner and the least at an early one, with each side's figures. A gate input's capacitance is the charge
+    that its ideal source puts in over VDD, and a pass input's is fitted to the driver's delays."""
     fits = {}
     for run, figures in measured:
         if run.kind != "arc":
             continue
+        sourced = cell.sourced(run.arc.pin)
         for edge in ("rise", "fall"):
             for pin in figures["points"][point(0, 0)][edge]["pins"]:
                 pin_rising = (edge == "rise") == (pin == run.arc.pin)
                 pin_edge_name = "rise" if pin_rising else "fall"
-                delays, slews, charges, spread = {}, {}, [], 0.0
-                for i in range(len(RAMPS_NS)):
-                    found = [figures["points"][point(i, j)][edge]["pins"][pin] for j in range(len(LOADS_PF))]
-                    # a CMOS input's own edge moves with the output load through its gate to drain
-                    # capacitance (14% at the inverter's A at tt), so the fit takes the mean over the loads
-                    values = [entry["slew_ns"] for entry in found]
-                    spread = max(spread, max(values) / min(values) - 1)
-                    delays[i] = sum(entry["delay_ns"] for entry in found) / len(found)
-                    slews[i] = sum(values) / len(values)
-                    charges.append(abs(found[-1]["charge_c"]) / corner.vdd)
+                found = [[figures["points"][point(i, j)][edge]["pins"][pin] for j in range(len(LOADS_PF))]
+                         for i in range(len(RAMPS_NS))]
                 try:
-                    capacitance, error = fit(grid, pin_edge_name, delays)
+                    entry = gate_load(found, corner.vdd) if sourced else pass_load(found, grid, pin_edge_name, corner.vdd)
                 except CharError as failure:
                     raise CharError(f"{run.label}: pin {pin}: {failure}") from None
-                fits.setdefault((pin, pin_edge_name), []).append({
-                    "side": dict(run.arc.side), "capacitance_pf": capacitance, "delay_rms": error,
-                    "delays_ns": delays, "slews_ns": slews, "charge_pf": max(charges) * 1e12,
-                    "slew_spread": spread})
+                fits.setdefault((pin, pin_edge_name), []).append({"side": dict(run.arc.side)} | entry)
     chosen = {}
     for key, entries in fits.items():
         pick = (min if corner.early else max)(entries, key=lambda entry: entry["capacitance_pf"])
-        chosen[key] = {"capacitance_pf": pick["capacitance_pf"], "side": pick["side"], "sides": entries}
+        chosen[key] = {"capacitance_pf": pick["capacitance_pf"], "side": pick["side"], "sides": entries,
+                       "source": "ideal" if cell.sourced(key[0]) else "driver"}
     return chosen
+
+
+def gate_load(found, vdd):
+    """A gate input on its ideal source: the mean charge over VDD of every point, and how far the points spread."""
+    values = [abs(entry["charge_c"]) / vdd for row in found for entry in row]
+    if not min(values) > 0:
+        raise CharError("a gate input draws no charge from its source")
+    return {"capacitance_pf": sum(values) / len(values) * 1e12, "charge_pf": sum(values) / len(values) * 1e12,
+            "charge_spread": max(values) / min(values) - 1}
+
+
+def pass_load(found, grid, edge, vdd):
+    """A pass input behind the driver: the capacitance fitted to its delays over the ramps."""
+    delays, slews, charges, spread = {}, {}, [], 0.0
+    for i, row in enumerate(found):
+        # a CMOS input's own edge moves with the output load through its gate to drain
+        # capacitance (14% at the inverter's A at tt), so the fit takes the mean over the loads
+        values = [entry["slew_ns"] for entry in row]
+        spread = max(spread, max(values) / min(values) - 1)
+        delays[i] = sum(entry["delay_ns"] for entry in row) / len(row)
+        slews[i] = sum(values) / len(values)
+        charges.append(abs(row[-1]["charge_c"]) / vdd)
+    capacitance, error = fit(grid, edge, delays)
+    return {"capacitance_pf": capacitance, "delay_rms": error, "delays_ns": delays, "slews_ns": slews,
+            "charge_pf": max(charges) * 1e12, "slew_spread": spread}
 
 
 def index_slews(grid, edge, capacitance_pf):
@@ -811,9 +908,18 @@ def spread(index, tables):
 def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspice="ngspice", echo=print):
     init = kit_init()
     drive = drive_of(driver([cell.name for cell in cells], corner.early), extracted)
-    runs = plan(cells, corner, extracted, runs_dir, init, drive)
+
+    # the driver grid first, since the ideal sources of gate inputs follow its waveform
+    grid_of = grid_run(corner, drive, runs_dir, init)
+    grid_figures = run_all([grid_of], 1, ngspice, echo)[grid_of]["figures"]
+    try:
+        shape = liberty.full_swing(grid_figures["waveform"])
+    except liberty.LibertyError as error:
+        raise CharError(f"{grid_of.label}: {error}") from None
+    runs = plan(cells, corner, extracted, runs_dir, init, drive, shape)
     truths = [truth_run(cell, corner, extracted, runs_dir, init.read_text()) for cell in cells if cell.name in TRUTH_OF]
-    echo(f"{corner.name}: {len(runs) + len(truths)} ngspice runs of {len(cells)} cells behind {drive.cell} on {jobs} cores")
+    echo(f"{corner.name}: {len(runs) + len(truths)} ngspice runs of {len(cells)} cells on {jobs} cores, gate inputs "
+         f"from ideal sources and pass inputs behind {drive.cell}")
     results = run_all(truths + runs, jobs, ngspice, echo)
     for run in truths:
         mismatches = results[run]["figures"]["mismatches"]
@@ -821,13 +927,12 @@ def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspic
             raise CharError(f"{run.label}: {mismatches} states differ from the switch-level model, so "
                             f"max_capacitance cannot be {LOADS_PF[-1] * 1000:g} fF; see {run.folder}")
         echo(f"{run.label}: no state differs")
-    grid_run = next(run for run in runs if run.kind == "grid")
-    grid = results[grid_run]["figures"]["grid"]
+    grid = grid_figures["grid"]
     tables = [collect(cell, corner, [(run, results[run]["figures"]) for run in runs if run.cell == cell], grid)
               for cell in cells]
     for each in tables:
         each.driver = drive.cell
-        each.waveform = results[grid_run]["figures"]["waveform"]
+        each.waveform = grid_figures["waveform"]
     check = check_capacitance(tables, corner, drive, extracted, runs_dir, init, jobs, ngspice, echo)
     for each in tables:
         each.check = check
@@ -883,7 +988,8 @@ def compare(where, edge, simulated, predicted):
 
 def collect(cell, corner, measured, grid):
     """Liberty groups of a cell: one per related pin, output, sense and side state, every input's complement
-    included, indexed by the slew that the driver gives into the related pin's fitted capacitance."""
+    included. A gate input's tables are indexed by the slew of its ideal source, and a pass input's by the
+    slew that the driver gives into its fitted capacitance."""
     loads = pin_loads(cell, corner, measured, grid) if cell.outputs else {}
     capacitance = {key: entry["capacitance_pf"] * 1e-12 for key, entry in loads.items()}
     groups = {}
@@ -911,8 +1017,12 @@ def collect(cell, corner, measured, grid):
                         kind = "rise" if measured_output["rising"] else "fall"
                         pin = values["pins"][related]
                         pin_rising = (edge == "rise") == primary
-                        group["index"][kind] = index_slews(grid, "rise" if pin_rising else "fall",
-                                                           capacitance[(related, "rise" if pin_rising else "fall")] * 1e12)
+                        pin_edge_name = "rise" if pin_rising else "fall"
+                        if cell.sourced(related):
+                            group["index"][kind] = SLEWS_NS
+                        else:
+                            group["index"][kind] = index_slews(grid, pin_edge_name,
+                                                               capacitance[(related, pin_edge_name)] * 1e12)
                         share = values["energy_j"] / len(arc.senses)
                         entries = [(f"cell_{kind}", measured_output["t50_ns"] - pin["t50_ns"]),
                                    (f"{kind}_transition", measured_output["slew_ns"])]
@@ -938,15 +1048,13 @@ def pin_report(corner, tables):
     pins = []
     for each in tables:
         for (pin, edge), entry in sorted(each.loads.items()):
-            pins.append({"cell": each.cell.name, "pin": pin, "edge": edge, "capacitance_pf": entry["capacitance_pf"],
-                         "side": entry["side"], "sides": [
-                             {"side": side["side"], "capacitance_pf": side["capacitance_pf"],
-                              "delay_rms": side["delay_rms"], "charge_pf": side["charge_pf"],
-                              "slew_spread": side["slew_spread"],
-                              "delays_ns": list(side["delays_ns"].values()), "slews_ns": list(side["slews_ns"].values())}
-                             for side in entry["sides"]]})
+            pins.append({"cell": each.cell.name, "pin": pin, "edge": edge, "source": entry["source"],
+                         "capacitance_pf": entry["capacitance_pf"], "side": entry["side"], "sides": [
+                             {key: list(value.values()) if key in ("delays_ns", "slews_ns") else value
+                              for key, value in side.items()} for side in entry["sides"]]})
     first = next((each for each in tables if each.grid), None)
     return {"corner": corner.name, "driver": first.driver if first else None, "ramps_ns": list(RAMPS_NS),
+            "slews_ns": list(SLEWS_NS),
             "waveform": liberty.full_swing(first.waveform) if first and first.waveform else None,
             "check": first.check if first else None, "pins": pins}
 

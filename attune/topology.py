@@ -30,6 +30,13 @@ class Topology:
     def ports(self):
         return self.inputs + self.outputs + ("VDD", "VSS")
 
+    @property
+    def gate_inputs(self):
+        """The inputs that reach transistor gates and no source or drain."""
+        channels = {net for device in self.devices for net in (device.drain, device.source)}
+        gates = {device.gate for device in self.devices}
+        return tuple(name for name in self.inputs if name in gates and name not in channels)
+
 
 def _latch(out, out_n):
     return (

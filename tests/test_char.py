@@ -10,6 +10,9 @@ from attune.wiring import schematic_netlist
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 TT = Corner("tt", 27, 1.2)
+# a driver waveform as the grid run records it, from 1% to 99% of the swing in units of its 20% to 80% slew
+RECORDED = [[0.0, 0.01], [0.6, 0.2], [1.1, 0.5], [1.6, 0.8], [2.5, 0.99]]
+SHAPE = liberty.full_swing(RECORDED)
 
 
 def schematic_folder(tmp_path, cell):
@@ -95,7 +98,7 @@ def test_command_line_errors(capsys, tmp_path):
 def test_ngspice_that_stops_early(tmp_path, monkeypatch, mode, message):
     monkeypatch.setenv("FAKE_NGSPICE", mode)
     cell = load_cell("attune_inv_x1")
-    runs = [run for run in char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path, None)
+    runs = [run for run in char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path, None, shape=SHAPE)
             if run.kind == "arc"]
     with pytest.raises(CharError, match="attune_inv_x1 tt_1p20V_27C arc a: .*" + message):
         char.simulate(runs[0], str(CASES / "fake_ngspice_stops.py"), char.kit_init())
@@ -261,7 +264,7 @@ def inverter_tables(corner, delay):
     tables = collect(cell, corner, [(FakeRun(arc), arc_figures(cell, arc, grid, 0.002, delay))], grid)
     tables.leakage = [({"A": 0}, 1e-11), ({"A": 1}, 2e-11)]
     tables.driver = "attune_inv_x1"
-    tables.waveform = [[0.0, 0.01], [0.6, 0.2], [1.1, 0.5], [1.6, 0.8], [2.5, 0.99]]
+    tables.waveform = RECORDED
     return tables
 
 
@@ -288,7 +291,7 @@ def test_liberty_refuses_an_index_that_does_not_rise(tmp_path):
 
 
 def test_inverter_at_tt(tmp_path):
-    # a real run of the smallest cell on its schematic, behind itself: the table rises with load and slew
+    # a real run of the smallest cell on its schematic: the table rises with load and slew
     cell = load_cell("attune_inv_x1")
     extracted = schematic_folder(tmp_path, cell.name)
     tables = char.characterise([cell], TT, 2, extracted, tmp_path / "runs", echo=lambda text: None)[0]
@@ -297,10 +300,17 @@ def test_inverter_at_tt(tmp_path):
     assert all(row[j] < row[j + 1] for row in rise for j in range(len(row) - 1))
     assert all(rise[i][4] < rise[i + 1][4] for i in range(len(rise) - 1))
     assert 1e-15 < tables.capacitance[("A", "rise")] < 5e-15
-    # the single-point check drove the pin and its capacitance; a gate input is a capacitor, so they agree
+    # A is a gate input: its ideal source draws the same charge at every point of the table
+    assert group["index"]["rise"] == char.SLEWS_NS
+    for edge in ("rise", "fall"):
+        entry = tables.loads[("A", edge)]
+        assert entry["source"] == "ideal" and entry["sides"][0]["charge_spread"] < 0.02
+        assert entry["capacitance_pf"] == pytest.approx(entry["sides"][0]["charge_pf"])
+    # the gate to drain charge comes in as the output swings, mostly after the pin's 50% point, so the driver
+    # reaches the real pin's 50% sooner than the charge over the swing as a capacitor (62 against 68 ps)
     check = tables.check
     for edge in ("rise", "fall"):
-        assert check[edge]["pin"]["delay_ns"] == pytest.approx(check[edge]["capacitor"]["delay_ns"], rel=0.05)
+        assert 0.8 < check[edge]["pin"]["delay_ns"] / check[edge]["capacitor"]["delay_ns"] < 1
 
 
 def test_liberty_reads_back(tmp_path):
@@ -345,6 +355,8 @@ def test_truth_bench_at_max_capacitance(tmp_path, monkeypatch):
         for each in runs:
             if each.kind == "truth":
                 results[each] = {"figures": {"mismatches": 2}, "cpu_s": 0.0, "kept": False}
+            elif each.kind == "grid":
+                results[each] = {"figures": {"grid": fake_grid(), "waveform": RECORDED}, "cpu_s": 0.0, "kept": False}
             else:
                 results[each] = {"figures": {}, "cpu_s": 0.0, "kept": False}
         return results
@@ -410,3 +422,195 @@ def test_index_spread_over_a_heavy_pin():
     assert char.spread(kept, [table]) == (kept, [table])
     with pytest.raises(CharError, match="does not spread"):
         char.spread((0.1, 0.1, 0.1, 0.101, 0.102), [table])
+
+
+# gate inputs on ideal sources
+
+DRIVEN = {
+    "attune_inv_x1": {"A": "ideal source"},
+    "attune_srpl_xor2_x1": {"A": "output stage", "A_N": "output stage", "B": "ideal source", "B_N": "ideal source"},
+    "attune_srpl_fa_x1": {pin: "output stage" for pin in ("A", "A_N", "B", "B_N", "CI", "CI_N")},
+    "attune_srpl_in_x1": {"A": "output stage"},
+}
+
+
+def driven_by(deck, net):
+    if re.search(rf"^v\S+ {net} 0 pwl\(", deck, re.M):
+        return "ideal source"
+    stage = re.search(rf"^vq(\S+) (\S+) {net} 0$", deck, re.M)
+    if stage and re.search(rf"^x{stage.group(1)} .*{stage.group(2)} .*attune_inv_x1$", deck, re.M):
+        return "output stage"
+    return None
+
+
+def test_which_inputs_are_driven_from_ideal_sources(tmp_path):
+    # the XOR2's B pair only controls its pass network and the inverter's A only reaches gates; the input
+    # cell's A also feeds a transmission gate, and every adder input reaches a pass device's source
+    for name in DRIVEN:
+        extracted = schematic_folder(tmp_path, name)
+    cells = [load_cell(name) for name in DRIVEN]
+    found = {}
+    for run in char.plan(cells, TT, extracted, tmp_path / "runs", None, shape=SHAPE):
+        if run.kind != "arc":
+            continue
+        ports = char.subcircuit_ports(extracted / f"{run.cell.name}.spice", run.cell.name)
+        for line in run.deck.splitlines():
+            if line.endswith(f" {run.cell.name}") and line.startswith("x"):
+                for port, net in zip(ports, line.split()[1:-1]):
+                    if port in run.cell.inputs and net not in ("high", "vss"):
+                        found.setdefault(run.cell.name, {}).setdefault(port, set()).add(driven_by(run.deck, net))
+    assert found == {cell: {pin: {how} for pin, how in pins.items()} for cell, pins in DRIVEN.items()}
+    # a deck of ideal sources reads no driver netlist
+    sourced = [run for run in char.plan(cells[:1], TT, extracted, tmp_path / "runs", None, shape=SHAPE) if run.kind == "arc"]
+    assert [path.name for path in sourced[0].netlists] == ["attune_inv_x1.spice"]
+    assert "attune_inv_x1 arc a from ideal sources" in sourced[0].deck.splitlines()[0]
+
+
+def test_gate_inputs_follow_the_devices():
+    from attune.topology import TOPOLOGIES, Device, Topology
+    assert TOPOLOGIES["srpl_xor2_unbuffered"]().gate_inputs == ("B", "B_N")
+    assert TOPOLOGIES["srpl_fa_two_level"]().gate_inputs == ("A", "A_N")
+    assert TOPOLOGIES["tap"]().gate_inputs == ()
+    # an input on a source is a pass input even where it also reaches a gate, and one on nothing is neither
+    devices = (Device("first", "nmos", "Y", "A", "VSS", "n"), Device("second", "nmos", "Y", "B", "A", "n"),
+               Device("third", "nmos", "Y", "B", "VSS", "n"))
+    assert Topology("case", ("A", "B", "C"), ("Y",), devices, {}).gate_inputs == ("B",)
+
+
+def test_a_pair_of_both_kinds_is_refused(tmp_path):
+    from dataclasses import replace
+    cell = replace(load_cell("attune_srpl_xor2_x1"), gates=("B",))
+    with pytest.raises(CharError, match="of the pair B and B_N, one reaches only gates"):
+        cell.sourced("B")
+    schematic_folder(tmp_path, "attune_inv_x1")
+    with pytest.raises(CharError, match="of the pair B and B_N"):
+        char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path / "runs", None, shape=SHAPE)
+
+
+@pytest.mark.parametrize("shape, message", [
+    (None, "no driver waveform"),
+    ([], "no driver waveform"),
+    ([[0, 0], [1, "x"], [2, 1]], "is not a list of"),
+    ([0, 0.5, 1], "is not a list of"),
+    ([[0, 0], [1, 0.5], [2, 0.9]], "does not rise steadily from share 0 to share 1"),
+    ([[0, 0], [1, 0.5], [1, 0.6], [2, 1]], "does not rise steadily"),
+    ([[0, 0], [1, 0.6], [2, 0.5], [3, 1]], "does not rise steadily"),
+])
+def test_missing_or_garbled_waveform_fails(tmp_path, shape, message):
+    cell = load_cell("attune_inv_x1")
+    with pytest.raises(CharError, match=f"attune_inv_x1 arc a: .*{message}"):
+        char.plan([cell], TT, schematic_folder(tmp_path, cell.name), tmp_path / "runs", None, shape=shape)
+
+
+def pwl_table(line, step_ns=0.001, stop_ns=7.0):
+    """The points of a pwl source line, sampled every step_ns."""
+    from attune.bench import Table
+    fields = re.search(r"pwl\(([^)]*)\)", line).group(1).split()
+    times = [float(value[:-1]) for value in fields[::2]]
+    levels = [float(value) for value in fields[1::2]]
+    rows = []
+    for k in range(int(round(stop_ns / step_ns)) + 1):
+        time = k * step_ns
+        level = levels[-1] if time >= times[-1] else char.interpolate(times, levels, time)
+        rows.append([time * 1e-9, level])
+    return Table(["time", "v(in)"], rows)
+
+
+@pytest.mark.parametrize("slew", [0.025, 0.19])
+@pytest.mark.parametrize("rising", [True, False])
+def test_ideal_source_has_the_slew_and_the_shape(slew, rising):
+    line = char.ideal("vin00", "in00", SHAPE, slew, rising, 1.2)
+    assert line.startswith("vin00 in00 0 pwl(0.00000n ")
+    table = pwl_table(line)
+    for edge, begin, end in char.EDGES:
+        up = (edge == "rise") == rising
+        found = transition(table, Named, "v(in)", up, begin, end, begin, 1.2)
+        assert found["slew_ns"] == pytest.approx(slew, abs=2e-3)
+        # the waveform reaches 50% 1.1 slews after its 1%, and 1% lies 0.6 * 0.01 / 0.19 slews after 0%
+        assert found["t50_ns"] - begin == pytest.approx((1.1 + 0.6 * 0.01 / 0.19) * slew, abs=2e-3)
+    assert table.at(table.column("v(in)"), char.START_NS - 1e-3) == (0.0 if rising else 1.2)
+
+
+def test_ideal_edge_just_past_the_hold():
+    # 20% to 80% in one unit and 3 units end to end: a 0.999 ns slew ends within the 3 ns hold, 1.0 ns does not
+    shape = [(0.0, 0.0), (1.0, 0.2), (2.0, 0.8), (3.0, 1.0)]
+    char.ideal("vin00", "in00", shape, 0.999, True, 1.2)
+    with pytest.raises(CharError, match="vin00: an edge of 3.000 ns at a 1000 ps slew does not end within the 3 ns"):
+        char.ideal("vin00", "in00", shape, 1.0, True, 1.2)
+
+
+def gate_figures(cell, arc, charges, delay=0.03):
+    """Measured figures of one arc run on ideal sources: each pin draws charges[edge] coulombs."""
+    points = {}
+    related = [arc.pin] + ([cell.complement(arc.pin)] if cell.complement(arc.pin) else [])
+    for i, slew in enumerate(char.SLEWS_NS):
+        for j in range(len(char.LOADS_PF)):
+            entry = {}
+            for edge in ("rise", "fall"):
+                pins = {pin: {"t50_ns": 1.0 + slew, "slew_ns": slew, "charge_c": charges[edge] * (1 if rising else -1)}
+                        for pin in related for rising in [(edge == "rise") == (pin == arc.pin)]}
+                outputs = {output: {"t50_ns": 1.0 + slew + delay * (1 + 0.1 * i + 0.01 * j), "slew_ns": 2 * delay,
+                                    "rising": (edge == "rise") == (sense == "positive_unate"), "delay_ns": 0.0}
+                           for output, sense in arc.senses}
+                entry[edge] = {"pins": pins, "outputs": outputs, "energy_j": 1e-15}
+            points[f"{i}{j}"] = entry
+    return {"points": points}
+
+
+@pytest.mark.parametrize("order", [(3e-15, 4.2e-15), (4.2e-15, 3e-15)])
+@pytest.mark.parametrize("early", [False, True])
+def test_gate_capacitance_is_the_charge_over_the_swing(order, early):
+    # the XOR2's B over its two side states: charge over VDD, the largest late and the least early
+    cell = load_cell("attune_srpl_xor2_x1")
+    corner = Corner("ff" if early else "ss", -40, 1.32 if early else 1.08)
+    first = Arc("B", (("A", 0),), (("Y", "positive_unate"),))
+    second = Arc("B", (("A", 1),), (("Y", "negative_unate"),))
+    measured = [(FakeRun(first), gate_figures(cell, first, {"rise": order[0], "fall": order[0] / 2})),
+                (FakeRun(second), gate_figures(cell, second, {"rise": order[1], "fall": order[1] / 2}))]
+    tables = collect(cell, corner, measured, fake_grid())
+    chosen = (min if early else max)(order)
+    assert tables.capacitance[("B", "rise")] == pytest.approx(chosen / corner.vdd)
+    assert tables.capacitance[("B", "fall")] == pytest.approx(chosen / 2 / corner.vdd)
+    assert tables.capacitance[("B_N", "fall")] == pytest.approx(chosen / corner.vdd)
+    assert tables.loads[("B", "rise")]["source"] == "ideal"
+    group = tables.groups[("B", "Y", "positive_unate", (("A", 0),))]
+    assert group["index"]["rise"] == char.SLEWS_NS and group["index"]["fall"] == char.SLEWS_NS
+    assert group["tables"]["cell_rise"][2][3] == pytest.approx(0.03 * 1.23)
+
+
+def test_gate_input_without_charge_fails():
+    cell = load_cell("attune_inv_x1")
+    arc = Arc("A", (), (("Y", "negative_unate"),))
+    with pytest.raises(CharError, match="case a: pin A: a gate input draws no charge from its source"):
+        collect(cell, TT, [(FakeRun(arc), gate_figures(cell, arc, {"rise": 1e-15, "fall": 0.0}))], fake_grid())
+
+
+def test_gate_arc_measured_from_its_source(tmp_path):
+    # the inverter's deck with its sources played back: A draws 2 fF and Y follows A inverted 20 ps later
+    cell = load_cell("attune_inv_x1")
+    extracted = schematic_folder(tmp_path, cell.name)
+    run = [run for run in char.plan([cell], TT, extracted, tmp_path / "runs", None, shape=SHAPE) if run.kind == "arc"][0]
+    step, farads, lag = 0.002, 2e-15, 0.02
+    names, columns = ["time"], []
+    for i, j in [(i, j) for i in range(len(char.SLEWS_NS)) for j in range(len(char.LOADS_PF))]:
+        tag = char.point(i, j)
+        line = next(line for line in run.deck.splitlines() if line.startswith(f"vin{tag} "))
+        source = pwl_table(line, step).column("v(in)")
+        current = [-farads * (later - earlier) / (2 * step * 1e-9)
+                   for earlier, later in zip([source[0]] + source[:-2] + [source[-2]], source[1:] + [source[-1]])]
+        shift = int(round(lag / step))
+        output = [1.2 - level for level in [source[0]] * shift + source[:-shift]]
+        names += [f"v(in{tag})", f"i(vdd{tag})", f"i(vin{tag})", f"v(y{tag})"]
+        columns += [source, [0.0] * len(source), current, output]
+    run.folder.mkdir(parents=True)
+    rows = zip(*([[k * step * 1e-9 for k in range(len(columns[0]))]] + columns))
+    (run.folder / "char.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9g}" for value in row)
+                                                                            for row in rows) + "\n")
+    tables = collect(cell, TT, [(run, char.measure(run))], fake_grid())
+    assert tables.capacitance[("A", "rise")] == pytest.approx(farads, rel=0.01)
+    assert tables.capacitance[("A", "fall")] == pytest.approx(farads, rel=0.01)
+    group = tables.groups[("A", "Y", "negative_unate", ())]
+    assert group["index"]["fall"] == char.SLEWS_NS
+    for name in ("cell_fall", "cell_rise"):
+        assert all(value == pytest.approx(lag, abs=1e-3) for row in group["tables"][name] for value in row)
+    assert group["tables"]["fall_transition"][4][0] == pytest.approx(char.SLEWS_NS[4], abs=2e-3)
