@@ -46,11 +46,13 @@ The adder is drawn as its A ^ B latch and ring, the two carry pass islands, the 
 
 `attune char core --corner ss --temp 125` (or `python -m attune.char`) characterises every cell of the core set on the netlist that `signoff extract signoff/attune.toml` wrote, with the kit's models at that process, the supply of spec.toml and that temperature, and writes build/lib/attune_ss_1p08V_125C.lib. Without `--temp` it runs every temperature of spec.toml and writes the slowest one (the fastest for ff), chosen by the largest arc delay of the library. `make lib` runs the five sign-off corners of the locked limits (tt 1.20 V 27 C, ss 1.08 V 125 C, ss 1.08 V -40 C, sf 1.08 V -40 C, ff 1.32 V -40 C), and lib/ holds those five files. Runs are kept under build/char by the hash of their deck and netlists, so an interrupted run loses only its unfinished simulations.
 
-Every input is driven through a library output stage, because a pass input is no capacitor. The driver is the extracted attune_inv_x1, whose 0.5/0.74 um devices are those of every output stage of the library, so it is both the weakest drive (taken at the late corners) and the strongest (taken at ff). Its own input is a straight ramp of 40, 80, 150, 270 or 500 ps (20% to 80%), a span around the 110 to 270 ps in which the latch nodes that feed an output stage move. A dual-rail pair is driven by two such stages that switch together, and every other input is held at each of its legal states in turn. Each table has five ramps by five output loads (1, 3, 8, 20 and 50 fF), and one ngspice run holds one instance of the cell and its drivers for every point of a table, with a 2 ps print step and a 4 ps largest step.
+An input that reaches only transistor gates (the inverter's A, and the XOR2's B and B_N, which control its pass network) is driven from an ideal source whose edge is the library's driver waveform (below), scaled to a 20% to 80% slew of 10, 25, 70, 190 or 500 ps, the span of the library's output transitions. Its tables are indexed by that slew, as `signoff` drives it, and its rise and fall capacitance is the charge that its source delivers over VDD, averaged over the table's points and taken over the side states as the largest at a late corner and the least at ff. The kind of each input comes from the devices of its topology, so an input that also reaches a source or drain is a pass input.
 
-Each pin has a rise and a fall capacitance. It is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted by least squares over the five ramps and the mean of the five loads, and taken over the side states as the largest at a late corner and the least at ff. A rising pass input stalls while its latch node is held low and then jumps, and a falling one reaches 50% fast and ends in a long tail, so no capacitance reproduces both the delay and the slew. The fit therefore follows the delay, and each table is indexed by the slew that the driver gives into the fitted capacitance, which is the slew that OpenSTA computes at the pin. Each delay runs from the real pin's 50% point, so a driver's arc and the receiving arc add up to the simulated path at the characterised ramps. At tt 27 C the adder's CI takes 21.2 fF rising and 2.7 fF falling, where the charge that it draws over VDD is 19.9 and 23.4 fF (build/lib/attune_tt_1p20V_27C.pins.json of `make lib`). Each corner checks one point: the driver into the adder's CI (A = 1, B = 0) at the 150 ps ramp against the driver into its fitted capacitances, simulated, and the capacitor grid's interpolation must agree within 3% or 2 ps. The pins.json file beside each Liberty gives every fit, side state and charge.
+Every pass input is driven through a library output stage, because a pass input is no capacitor. The driver is the extracted attune_inv_x1, whose 0.5/0.74 um devices are those of every output stage of the library, so it is both the weakest drive (taken at the late corners) and the strongest (taken at ff). Its own input is a straight ramp of 40, 80, 150, 270 or 500 ps (20% to 80%), a span around the 110 to 270 ps in which the latch nodes that feed an output stage move. A dual-rail pair is driven by two such stages that switch together, and every other input is held at each of its legal states in turn. Each table has five ramps by five output loads (1, 3, 8, 20 and 50 fF), and one ngspice run holds one instance of the cell and its drivers for every point of a table, with a 2 ps print step and a 4 ps largest step.
 
-Every side state is a timing group of its own under its `when`, so that a minimum analysis can take the fastest, and every complement input has arcs of its own, negative unate where its true pin's arc is positive. Internal energy is given on the true pins only, shared evenly among the outputs that switch, less leakage and the charge of rising loads. The Liberty holds the driver's waveform into a 10 fF capacitor at the 150 ps ramp, normalized to its 20% to 80% slew (normalized_driver_waveform), and signoff/attune.toml gives the same shape to `signoff` ([models] waveform). Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
+Each pass input has a rise and a fall capacitance. It is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted by least squares over the five ramps and the mean of the five loads, and taken over the side states as the largest at a late corner and the least at ff. A rising pass input stalls while its latch node is held low and then jumps, and a falling one reaches 50% fast and ends in a long tail, so no capacitance reproduces both the delay and the slew. The fit therefore follows the delay, and each table is indexed by the slew that the driver gives into the fitted capacitance, which is the slew that OpenSTA computes at the pin. Each delay runs from the real pin's 50% point, so a driver's arc and the receiving arc add up to the simulated path at the characterised ramps. At tt 27 C the adder's CI takes 21.2 fF rising and 2.7 fF falling, where the charge that it draws over VDD is 19.9 and 23.4 fF (build/lib/attune_tt_1p20V_27C.pins.json of `make lib`). Each corner checks one point: the driver into the adder's CI (A = 1, B = 0) at the 150 ps ramp against the driver into its fitted capacitances, simulated, and the capacitor grid's interpolation must agree within 3% or 2 ps. The pins.json file beside each Liberty gives every fit, side state and charge.
+
+Every side state is a timing group of its own under its `when`, so that a minimum analysis can take the fastest, and every complement input has arcs of its own, negative unate where its true pin's arc is positive. Internal energy is given on the true pins only, shared evenly among the outputs that switch, less leakage and the charge of rising loads. The Liberty holds the driver's waveform into a 10 fF capacitor at the 150 ps ramp, normalized to its 20% to 80% slew (normalized_driver_waveform), which the ideal sources of that corner follow. signoff/attune.toml gives the typical corner's shape to `signoff` ([models] waveform) at every corner. Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
 
 `attune verilog core` writes verilog/CELL.v from lib/, with min:typ:max delays from the fast, typical and slow Liberty, the fast and slow corner chosen by the largest arc delay of each library. Each delay is the middle entry of its cell_rise or cell_fall table, the largest of its `when` groups for typ and max and the least for min, complement inputs included. `make` writes the same text into build/verilog from the committed lib/. A run that ngspice does not finish, or an output that does not end within 10% of VDD of its rail, fails with the cell, corner and file named, and no Liberty is written.
 
