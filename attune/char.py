@@ -424,22 +424,22 @@ def arc_deck(cell, arc, corner, ports, drive, netlist, shape=None):
     vectors = []
     complement = cell.complement(arc.pin)
 
-    def feed(name, node, slew, rising):
+    def feed(name, node, index, rising):
         if sourced:
-            return ideal(f"v{node}", node, shape, SLEWS_NS[i], rising, corner.vdd), f"i(v{node})"
-        return drive.stage(name, f"v{node}", ramp(slew), rising, node), f"i(vq{name})"
+            return ideal(f"v{node}", node, shape, SLEWS_NS[index], rising, corner.vdd), f"i(v{node})"
+        return drive.stage(name, f"v{node}", ramp(RAMPS_NS[index]), rising, node), f"i(vq{name})"
 
-    for i, slew in enumerate(RAMPS_NS):
+    for i in range(len(RAMPS_NS)):
         for j, load in enumerate(LOADS_PF):
             tag = point(i, j)
             nets = {"VDD": f"vdd{tag}", "VSS": "vss"}
             lines.append(f"vdd{tag} vdd{tag} 0 {{vdd}}\n")
-            source, current = feed(f"d{tag}", f"in{tag}", slew, True)
+            source, current = feed(f"d{tag}", f"in{tag}", i, True)
             lines.append(source)
             nets[arc.pin] = f"in{tag}"
             vectors += [f"v(in{tag})", f"i(vdd{tag})", current]
             if complement:
-                source, current = feed(f"dn{tag}", f"inn{tag}", slew, False)
+                source, current = feed(f"dn{tag}", f"inn{tag}", i, False)
                 lines.append(source)
                 nets[complement] = f"inn{tag}"
                 vectors += [f"v(inn{tag})", current]
