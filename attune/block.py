@@ -38,6 +38,8 @@ ERROR_LIKE = re.compile(r"error|fatal|abort|exception|segmentation|core dumped|s
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 WIRE = re.compile(r"^Total wire length = ([0-9.]+) um\.$")
 ROUTE_TIME = re.compile(r"\[INFO DRT-0267\] cpu time = (\d+):(\d+):(\d+), elapsed time = (\d+):(\d+):(\d+)")
+ROUTE_START = "[INFO DRT-0194]"
+ROUTE_END = "[INFO DRT-0198]"
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(")
 
 
@@ -132,7 +134,8 @@ def run_openroad(work, log):
 class Result:
     violations: int = None
     wire_um: float = None
-    route_s: float = 0.0
+    route_wall_s: int = 0
+    route_cpu_s: int = 0
     die: tuple = None
     core: tuple = None
     instances: dict = field(default_factory=dict)
@@ -143,6 +146,7 @@ class Result:
 def parse(text, path):
     """Read the OpenROAD log of block/flow.tcl; an error, or a line that looks like one, stops the flow."""
     result = Result()
+    iterating = False
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
         stripped = line.strip()
@@ -158,10 +162,16 @@ def parse(text, path):
         if matched:
             result.wire_um = float(matched.group(1))
             continue
+        if stripped.startswith(ROUTE_START):
+            iterating = True
+        elif stripped.startswith(ROUTE_END):
+            iterating = False
         matched = ROUTE_TIME.search(stripped)
         if matched:
-            hours, minutes, seconds = (int(value) for value in matched.groups()[3:])
-            result.route_s += 3600 * hours + 60 * minutes + seconds
+            # the time after DRT-0198 covers every iteration of detail routing, so their own lines are not added
+            if not iterating:
+                result.route_cpu_s += seconds(matched.groups()[:3])
+                result.route_wall_s += seconds(matched.groups()[3:])
             continue
         tagged = TAGGED.match(stripped)
         if tagged:
@@ -180,6 +190,11 @@ def parse(text, path):
     if result.wire_um is None or result.die is None or result.core is None or not result.instances:
         raise BlockError(f"{path}: the log lacks the wire length, die, core or instances")
     return result
+
+
+def seconds(fields):
+    hours, minutes, rest = (int(value) for value in fields)
+    return 3600 * hours + 60 * minutes + rest
 
 
 def _own(result, words, where):
@@ -217,7 +232,7 @@ def report(result, netlist, elapsed, cpu):
         f"| utilisation (logic over core) | {100 * logic_area / core_area:.1f}% |",
         f"| attune_tap | {masters[TAP]} |",
         f"| wire length | {result.wire_um:.0f} um |",
-        f"| router steps (DRT) | {result.route_s:.0f} s of wall time |",
+        f"| detailed router (DRT) | {result.route_wall_s} s of wall time, {result.route_cpu_s} s of CPU |",
         f"| router violations | {result.violations} |",
         f"| flow | {elapsed:.0f} s of wall time, {cpu:.0f} s of CPU |",
         "",

@@ -54,11 +54,21 @@ def test_lef_on_another_site(tmp_path):
 
 def test_log_that_passes():
     result = parse(LOG, "openroad.log")
-    # the last count of the router stands, and the routing time adds its steps
-    assert result.violations == 0 and result.wire_um == 621 and result.route_s == 6
+    # the last count of the router stands
+    assert result.violations == 0 and result.wire_um == 621
     assert result.instances["fa0"] == ("attune_srpl_fa_x1", 59.6736)
     text = block.report(result, "csa4.v", 7.0, 6.5)
     assert "| utilisation (logic over core) | 5.6% |" in text
+
+
+def test_router_time_counts_each_step_once():
+    # pin access 13 s, three steps under a second, then detail routing 138 s, whose iterations take 134 s of it
+    path = CASES / "block_route_times.txt"
+    result = parse(path.read_text(), path)
+    assert (result.route_wall_s, result.route_cpu_s) == (151, 150)
+    text = block.report(result, "csa4.v", 152.0, 151.0)
+    assert "| detailed router (DRT) | 151 s of wall time, 150 s of CPU |" in text
+    assert "| flow | 152 s of wall time, 151 s of CPU |" in text
 
 
 def test_router_that_ends_with_violations():
