@@ -36,7 +36,6 @@ def inverter():
     return canvas.plan
 
 
-@pytest.mark.skipif(not available(), reason="PDKMaster is not installed")
 def test_inverter_is_drawn(tmp_path):
     import klayout.db as db
 

@@ -37,7 +37,6 @@ def plan(cell):
     return plan_cell(cell, template, sizes)
 
 
-@pytest.mark.skipif(not pdkmaster_writer.available(), reason="PDKMaster is not installed")
 @pytest.mark.parametrize("cell", CELLS)
 def test_writers_agree(cell, tmp_path):
     drawn = plan(cell)
