@@ -20,8 +20,10 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
+PYTEST = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -rs
+
 test: $(INSTALLED)
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests
+	$(PYTEST) -m "not extracted" tests
 
 # the five sign-off corners, process/temperature
 LIB_CORNERS = tt/27 ss/125 ss/-40 sf/-40 ff/-40
@@ -61,6 +63,7 @@ sweep-ci: all
 
 wiring: all
 	signoff extract signoff/attune.toml
+	$(PYTEST) -m extracted tests
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
 .PHONY: all cell views test wiring lib lib-install block timing sweep sweep-ci

@@ -113,9 +113,10 @@ def report_wiring(netlist):
     return {row["wiring (fF)"] for row in rows}
 
 
-@pytest.mark.skipif(not EXTRACTED.is_file(), reason=f"{EXTRACTED.relative_to(ROOT)} is built by signoff extract, "
-                                                    "and build/ is not committed")
+@pytest.mark.extracted
 def test_adder_figure_is_the_wiring_report_total(tmp_path):
+    assert EXTRACTED.is_file(), f"{EXTRACTED}: not built; make wiring runs signoff extract before this test"
+
     # the command exactly as signoff runs it, from the project's root
     environment = os.environ | {"SIGNOFF_NETLIST": str(EXTRACTED), "SIGNOFF_DIR": str(tmp_path)}
     done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", bench_entry()["command"]], cwd=ROOT,

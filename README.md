@@ -9,7 +9,7 @@ Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a fo
     make         # draws every cell that exists into build/, with its CDL, LEF and Verilog
     make test    # unit tests, as run by .ci/run
     make views   # copies the built CDL, LEF and Verilog over the committed ones
-    make wiring  # extracts the SRPL cells and writes the wiring report into build/wiring
+    make wiring  # extracts the SRPL cells, runs the tests marked extracted and writes the wiring report into build/wiring
     make lib     # extracts the cells and characterises them at the five sign-off corners into build/lib
     make lib-install  # copies those five Liberty files over lib/
     make block   # places and routes the four-bit carry-save slice into build/block
