@@ -20,10 +20,12 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
+# one pytest worker for each core that make may run on; JOBS=0 runs the tests in one process
+JOBS ?= $(shell $(VENV)/bin/python -c 'import os; print(len(os.sched_getaffinity(0)))')
 PYTEST = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -rs
 
 test: $(INSTALLED)
-	$(PYTEST) -m "not extracted" tests
+	$(PYTEST) -n $(JOBS) --dist loadgroup -m "not extracted" tests
 
 # the five sign-off corners, process/temperature
 LIB_CORNERS = tt/27 ss/125 ss/-40 sf/-40 ff/-40

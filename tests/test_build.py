@@ -19,6 +19,7 @@ def klayout_only(project):
         path.write_text(text)
 
 
+@pytest.mark.xdist_group("adder")
 def test_build_and_views(project, capsys):
     klayout_only(project)
     assert cli.main(["build", "core"]) == 0
@@ -62,6 +63,7 @@ def test_wrong_kit(project, capsys):
     assert not (project / "build").exists()
 
 
+@pytest.mark.xdist_group("adder")
 def test_klayout_writer_needs_a_reason(project, capsys):
     path = project / "sizes" / "attune_tap.toml"
     path.write_text(path.read_text().replace('writer = "pdkmaster"', 'writer = "klayout"'))
@@ -119,6 +121,7 @@ def test_fingers_in_the_size_table_are_drawn():
     assert sorted(round(device.y1 - device.y0, 3) for device in plan.devices) == [0.5, 0.5, 0.74]
 
 
+@pytest.mark.xdist_group("adder")
 def test_plan_is_on_grid_and_inside_the_row():
     for cell in cli.CORE:
         plan = plan_cell(cell, template(), sizes(cell))

@@ -8,7 +8,8 @@ from attune import klayout_writer, pdkmaster_writer
 from attune.floorplan import plan_cell
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1", "attune_srpl_fa_x1", "attune_srpl_in_x1"]
+CELLS = ["attune_inv_x1", "attune_tap", "attune_srpl_xor2_x1",
+         pytest.param("attune_srpl_fa_x1", marks=pytest.mark.xdist_group("adder")), "attune_srpl_in_x1"]
 
 
 def layer_xor(first, second, cell):

@@ -7,7 +7,7 @@ attune-srpl is a cell library for IHP SG13G2 built on swing-restored pass-transi
 Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a folder that holds ihp-sg13g2. The Makefile takes python3.12 from PATH, or else pyenv's 3.12, and installs the package with PDKMaster, c4m-pdk-ihpsg13g2, c4m-flexcell and klayout into build/venv.
 
     make         # draws every cell that exists into build/, with its CDL, LEF and Verilog
-    make test    # unit tests, as run by .ci/run
+    make test    # unit tests on every core that make may use, as run by .ci/run (JOBS=0 runs them in one process)
     make views   # copies the built CDL, LEF and Verilog over the committed ones
     make wiring  # extracts the SRPL cells, runs the tests marked extracted and writes the wiring report into build/wiring
     make lib     # extracts the cells and characterises them at the five sign-off corners into build/lib
