@@ -20,8 +20,12 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
+# one pytest worker for each core that make may run on; JOBS=0 runs the tests in one process
+JOBS ?= $(shell $(VENV)/bin/python -c 'import os; print(len(os.sched_getaffinity(0)))')
+PYTEST = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -rs
+
 test: $(INSTALLED)
-	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q tests
+	$(PYTEST) -n $(JOBS) --dist loadgroup -m "not extracted" tests
 
 # the five sign-off corners, process/temperature
 LIB_CORNERS = tt/27 ss/125 ss/-40 sf/-40 ff/-40
@@ -61,6 +65,7 @@ sweep-ci: all
 
 wiring: all
 	signoff extract signoff/attune.toml
+	$(PYTEST) -m extracted tests
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
 .PHONY: all cell views test wiring lib lib-install block timing sweep sweep-ci
