@@ -24,15 +24,12 @@ def inv(topology):
     return Arrangement(n=[["Y", "n", "VSS"]], p=[["Y", "p", "VDD"]], shared=[("n", "p")])
 
 
-def latch_halves(node, node_n, output, output_n):
-    """Two islands per band: output buffer and latch device of node, then those of node_n."""
-    left_n = [output, f"buffer_n_{output}", "VSS", f"latch_n_{node}", node]
-    left_p = [output, f"buffer_p_{output}", "VDD", f"latch_p_{node}", node]
-    right_n = [node_n, f"latch_n_{node_n}", "VSS", f"buffer_n_{output_n}", output_n]
-    right_p = [node_n, f"latch_p_{node_n}", "VDD", f"buffer_p_{output_n}", output_n]
-    shared = [(f"buffer_n_{output}", f"buffer_p_{output}"), (f"latch_n_{node}", f"latch_p_{node}"),
-              (f"latch_n_{node_n}", f"latch_p_{node_n}"), (f"buffer_n_{output_n}", f"buffer_p_{output_n}")]
-    return left_n, left_p, right_n, right_p, shared
+def latch_half(node, output):
+    """Output buffer and latch device of one latch node, whose gates are both the other node."""
+    n = [output, f"buffer_n_{output}", "VSS", f"latch_n_{node}", node]
+    p = [output, f"buffer_p_{output}", "VDD", f"latch_p_{node}", node]
+    shared = [(f"buffer_n_{output}", f"buffer_p_{output}"), (f"latch_n_{node}", f"latch_p_{node}")]
+    return n, p, shared
 
 
 def ring(node, node_n, inputs):
@@ -41,37 +38,36 @@ def ring(node, node_n, inputs):
     return [node, f"pass_{node}_1", a_n, f"pass_{node_n}_0", node_n, f"pass_{node_n}_1", a, f"pass_{node}_0", node]
 
 
+def buffered_latch(node, node_n, output, output_n):
+    """Two latch halves: the output of each is driven from the other node, as are its latch gates."""
+    left_n, left_p, left_shared = latch_half(node, output)
+    right_n, right_p, right_shared = latch_half(node_n, output_n)
+    return [left_n, right_n], [left_p, right_p], left_shared + right_shared
+
+
 def srpl_xor2(topology):
-    left_n, left_p, right_n, right_p, shared = latch_halves("L", "L_N", "Y", "Y_N")
-    return Arrangement(
-        n=[left_n + ring("L", "L_N", ("A", "A_N"))[1:], right_n],
-        p=[left_p, right_p],
-        shared=shared,
-        complements=[("L", "L_N"), ("Y", "Y_N")],
-        first=["L", "L_N"],
-    )
+    n, p, shared = buffered_latch("L", "L_N", "Y", "Y_N")
+    return Arrangement(n=n + [ring("L", "L_N", ("A", "A_N"))], p=p, shared=shared,
+                       complements=[("L", "L_N"), ("Y", "Y_N")])
 
 
 def srpl_fa(topology):
-    sum_n, sum_p, sum_right_n, sum_right_p, sum_shared = latch_halves("SL", "SL_N", "S", "S_N")
-    carry_n, carry_p, carry_right_n, carry_right_p, carry_shared = latch_halves("CL_N", "CL", "CO", "CO_N")
-    # A ^ B first: its latch without buffers, then its ring of pass devices
-    h_n = [["VSS", "latch_n_H", "H"], ["H_N", "latch_n_H_N", "VSS"]]
-    h_p = [["VDD", "latch_p_H", "H"], ["H_N", "latch_p_H_N", "VDD"]]
-    h_ring = ["H", "pass_H_1", "B_N", "pass_H_N_0", "H_N", "pass_H_N_1", "B", "pass_H_0", "H"]
+    sum_n, sum_p, sum_shared = buffered_latch("SL", "SL_N", "S", "S_N")
+    carry_n, carry_p, carry_shared = buffered_latch("CL", "CL_N", "CO", "CO_N")
+    # A ^ B has a latch without buffers; H controls one pass level each for sum and carry
+    h_n = ["H", "latch_n_H", "VSS", "latch_n_H_N", "H_N"]
+    h_p = ["H", "latch_p_H", "VDD", "latch_p_H_N", "H_N"]
     carry = [["A", "pass_CL_0", "CL", "pass_CL_1", "CI"], ["A_N", "pass_CL_N_0", "CL_N", "pass_CL_N_1", "CI_N"]]
     return Arrangement(
-        n=h_n + [h_ring] + carry + [sum_n + ring("SL", "SL_N", ("CI", "CI_N"))[1:], sum_right_n, carry_n, carry_right_n],
-        p=h_p + [sum_p, sum_right_p, carry_p, carry_right_p],
+        n=[h_n, ring("H", "H_N", ("B", "B_N")), ring("SL", "SL_N", ("CI", "CI_N"))] + carry + sum_n + carry_n,
+        p=[h_p] + sum_p + carry_p,
         shared=[("latch_n_H", "latch_p_H"), ("latch_n_H_N", "latch_p_H_N")] + sum_shared + carry_shared,
         complements=[("H", "H_N"), ("SL", "SL_N"), ("CL", "CL_N"), ("S", "S_N"), ("CO", "CO_N")],
-        first=["H", "H_N", "SL", "SL_N", "CL", "CL_N"],
     )
 
 
 def srpl_in(topology):
-    # the transmission gate's pMOS and nMOS meet on the contact of A, so that the pMOS gate
-    # falls to VSS beside the nMOS island and the nMOS gate rises to VDD beside the pMOS one
+    # the transmission gate's pMOS and nMOS meet on the contact of A
     return Arrangement(
         n=[["A", "gate_n", "T"], ["X", "first_n", "VSS", "buffer_n_Y", "Y"], ["Y_N", "buffer_n_Y_N", "VSS"]],
         p=[["T", "gate_p", "A"], ["X", "first_p", "VDD", "buffer_p_Y", "Y"], ["Y_N", "buffer_p_Y_N", "VDD"]],

@@ -49,6 +49,7 @@ class Plan:
     pins: list = field(default_factory=list)
 
     off_grid: list = field(default_factory=list)
+    report: dict = field(default_factory=dict)
 
     def layers(self):
         return sorted({rect.layer for rect in self.rects})
@@ -62,6 +63,7 @@ class Plan:
             "devices": [[d.name, d.kind, d.x, d.y0, d.y1, d.length] for d in self.devices],
             "pins": [[p.net, p.use, p.rect.layer, p.rect.x0, p.rect.y0, p.rect.x1, p.rect.y1] for p in self.pins],
             "off_grid": list(self.off_grid),
+            "report": self.report,
         }
 
     @classmethod
@@ -71,6 +73,7 @@ class Plan:
         plan.devices = [PlacedDevice(*entry) for entry in data["devices"]]
         plan.pins = [Pin(net, Rect(layer, x0, y0, x1, y1, net), use) for net, use, layer, x0, y0, x1, y1 in data["pins"]]
         plan.off_grid = list(data.get("off_grid", []))
+        plan.report = dict(data.get("report", {}))
         return plan
 
 

@@ -84,6 +84,6 @@ The planner (attune/planner.py) turns a topology, its size table and an arrangem
 | attune_inv_x1 | pdkmaster | PDKMaster drew every device of the cell | 4.84 |
 | attune_tap | pdkmaster | PDKMaster drew every device of the cell | 1.61 |
 | attune_srpl_xor2_x1 | pdkmaster | PDKMaster drew every device of the cell | 19.35 |
-| attune_srpl_fa_x1 | pdkmaster | PDKMaster drew every device of the cell | 59.67 |
+| attune_srpl_fa_x1 | pdkmaster | PDKMaster drew every device of the cell | 70.96 |
 | attune_srpl_in_x1 | pdkmaster | PDKMaster drew every device of the cell | 16.13 |
 <!-- end of writer table -->
