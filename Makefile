@@ -63,9 +63,13 @@ sweep: all
 sweep-ci: all
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.sweep fa --pratio 1:1:1 --nratio 0.5:1:2 --corners tt --temps 27 --out build/sweep-ci
 
+# the CPU time of each core cell's plan, planned afresh; a benchmark outside CI
+plan-times: $(INSTALLED)
+	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.floorplan attune_inv_x1 attune_tap attune_srpl_xor2_x1 attune_srpl_fa_x1 attune_srpl_in_x1
+
 wiring: all
 	signoff extract signoff/attune.toml
 	$(PYTEST) -m extracted tests
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all cell views test wiring lib lib-install block timing sweep sweep-ci
+.PHONY: all cell views test wiring lib lib-install block timing sweep sweep-ci plan-times

@@ -138,3 +138,32 @@ def make_plan(cell, template, sizes):
         raise PlanError(f"{cell}: no floorplan for topology {name}")
     arrangement = ARRANGEMENTS[name](topology)
     return planner.plan(cell, template, topology, widths(topology, sizes), arrangement)
+
+
+def main(argv=None):
+    """Plan each cell afresh and print the CPU time of its plan."""
+    import argparse
+    import sys
+    import time
+
+    from attune.tables import TableError, load_sizes, load_template
+    from attune.topology import size_keys
+
+    parser = argparse.ArgumentParser(prog="python -m attune.floorplan", description=main.__doc__)
+    parser.add_argument("cells", nargs="+", help="cells with a size table in sizes/")
+    arguments = parser.parse_args(argv)
+    try:
+        template = load_template(ROOT / "template.toml")
+        for cell in arguments.cells:
+            sizes = load_sizes(ROOT / "sizes" / f"{cell}.toml", size_keys())
+            start = time.process_time()
+            plan = make_plan(cell, template, sizes)
+            print(f"{cell}: planned in {time.process_time() - start:.2f} s of CPU, {plan.width:.2f} um wide", flush=True)
+    except (TableError, PlanError) as error:
+        print(f"floorplan: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

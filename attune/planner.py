@@ -28,7 +28,7 @@ CONT_IN_ACTIV = nm(RULES["Cnt.c"])
 CONT_IN_POLY = nm(RULES["Cnt.d"])
 GATE = nm(RULES["Gat.a"])
 GATE_END = nm(RULES["Gat.c"])
-AREA = {"Metal1": RULES["M1.d"] * 1e6, "Metal2": RULES["M2.d"] * 1e6}
+AREA = {"Metal1": round(RULES["M1.d"] * 1e6), "Metal2": round(RULES["M2.d"] * 1e6)}
 SPACE = {"Metal1": M1_SPACE, "Metal2": M2_SPACE, "Via1": VIA_SPACE, "GatPoly": nm(RULES["Gat.b"])}
 WIDTH = {"Metal1": M1_WIDTH, "Metal2": M2_WIDTH, "GatPoly": GATE}
 # shapes keep half their spacing from the cell edges, so that abutted cells keep all of it;
@@ -56,8 +56,6 @@ LANE_BIAS = {("Metal2", -840): 0.3, ("Metal2", 840): 0.3, ("Metal1", 0): 1.0, ("
              ("Metal1", -840): 0.2, ("Metal1", 420): 0.2, ("Metal1", 840): 0.2}
 # a Metal2 trunk pays this for each terminal of another net under it on its row
 COVER_COST = {"n": 1.0, "other": 3.0}
-# a pin whose landing has no row pitch of its track free beside it pays this much more
-PIN_SHORT_COST = 1.0
 # a pin pays this for each row pitch that its landing stands from the outer via rows
 PIN_ROW_COST = 1.0
 # a gate contact beside a Metal1 join across the channel stands this far off its column
@@ -82,6 +80,9 @@ FIRST_VARIANTS = 2
 GROWTHS = 20
 # a net whose terminals lie within this many nm of each other takes no trunk
 TRUNK_SPAN = 600
+# free columns between two units that do not share a contact, room for the links that rise
+# between them
+UNIT_GAP = 2
 # the placement pays CROWDING_COST for each net over the lanes less CROWDED at every cut
 CROWDED = 2
 CROWDING_COST = 10.0
@@ -336,7 +337,6 @@ def gate_clash(gates):
 
 
 def build_units(cell, arrangement, devices, sizes, geometry):
-    bands = {}
     chains = []
     for band, kind in (("n", "nmos"), ("p", "pmos")):
         for index, chain in enumerate(getattr(arrangement, band)):
@@ -462,7 +462,7 @@ class Placement:
                     continue
                 end, net = last[band]
                 start, _, left, _ = unit.islands[band][0]
-                bounds.append((end + 2 - start, end - start if left == net and not isinstance(left, Finger) else None))
+                bounds.append((end + 1 + UNIT_GAP - start, end - start if left == net and not isinstance(left, Finger) else None))
             offset = max([gap for gap, _ in bounds] + [0]) + extra.get(index, 0)
             # abutment on a shared contact is taken where every band allows it
             abut = [touch for _, touch in bounds]
@@ -620,7 +620,6 @@ def spacing(layer, a, b):
 
 
 BUCKET = 600
-REACH = 400
 
 
 class Index:
@@ -1813,10 +1812,11 @@ class Planner:
         # from the trunk where the net has one, else from any of its terminals
         tree = self.trees.setdefault(net, set())
         sources = set(tree) or set().union(*groups)
-        # the channel row is left out, since OpenROAD finds no access point on a pin that a
-        # Metal1 run along the channel carries (the XOR2's B_N and the adder's A, drawn so)
-        crossings = {router.node_of[("Metal1", x, y)] for x in router.tracks for y in geometry.metal1_rows
-                     if ("Metal1", x, y) in router.node_of and y != geometry.gate_row}
+        # pins take the outer rows, where the Metal2 that they keep free crosses only the rows
+        # at the cell's edge
+        outer = (geometry.metal1_rows[0], geometry.metal1_rows[-1])
+        crossings = {router.node_of[("Metal1", x, y)] for x in router.tracks for y in outer
+                     if ("Metal1", x, y) in router.node_of}
         pads = {}
 
         def goal(node):
@@ -1865,33 +1865,30 @@ class Planner:
         self.pin_at[net] = end
 
     def pin_pad(self, node, net):
-        """The pin's Metal1 pad and the Metal2 that it keeps free on its vertical track, the
-        landing of a via and one row pitch up or down from it, with the price of the choice."""
+        """The pin's Metal1 pad and the Metal2 that it keeps free on its vertical track, with the
+        price of the choice. The block's router lands a via on the pin and lengthens its Metal2
+        to the minimum area along the track, so the pin keeps that length free, up or down
+        from the via."""
         router = self.router
         _, x, y = router.node_info[node]
         half = VIA // 2 + nm(RULES["V1.c1"])
         metal2 = M2_WIDTH // 2
         side = VIA // 2 + nm(RULES["V1.c"])
         end = VIA // 2 + nm(RULES["M2.c1"])
-        pitch = nm(self.geometry.tracks["Metal1"]["pitch"])
-        along = rect("Metal2", x, y, metal2, end, net, False)
+        length = -(-AREA["Metal2"] // M2_WIDTH)
         # the block's via on the pin keeps the cut spacing to every other cut, of its net too
         cut = rect("Via1", x, y, VIA // 2, VIA // 2, net, False)
-        choices = []
-        for keep in (Shape("Metal2", x - metal2, y, x + metal2, min(y + pitch, router.height - EDGE["Metal2"]), net, False),
-                     Shape("Metal2", x - metal2, max(y - pitch, EDGE["Metal2"]), x + metal2, y, net, False)):
-            choices.append(([along, keep], 0.0))
-        choices.append(([along], PIN_SHORT_COST))
-        choices.append(([rect("Metal2", x, y, end, metal2, net, False)], PIN_SHORT_COST * 2))
+        keeps = (Shape("Metal2", x - metal2, y - end, x + metal2, y - end + length, net, False),
+                 Shape("Metal2", x - metal2, y + end - length, x + metal2, y + end, net, False))
         best = None
         for pad in (rect("Metal1", x, y, side, half, net), rect("Metal1", x, y, half, side, net)):
-            for metal, price in choices:
-                clashes = self.clear([pad, cut] + metal, net)
+            for keep in keeps:
+                clashes = self.clear([pad, cut, keep], net)
                 if clashes is None:
                     continue
-                price += len(clashes) * router.present
+                price = len(clashes) * router.present
                 if best is None or price < best[1]:
-                    best = ([pad] + metal + [cut], price)
+                    best = ([pad, keep, cut], price)
         return best
 
     def clear(self, shapes, net):
@@ -2113,7 +2110,6 @@ class Planner:
     def report(self):
         """Span of each net in columns and its wiring estimate from the drawn lengths, and the
         nets and free lanes of each cut of the placement."""
-        geometry = self.geometry
         spans = {}
         for net, (low, high) in sorted(self.spans.items()):
             spans[net] = {"from": low, "to": high, "weight": self.weights.get(net, 0)}
@@ -2144,12 +2140,13 @@ class Planner:
                 "worst_cut": {"column": worst[1], "nets": worst[0], "lanes": worst[2]},
                 "order": [self.units[index].name for index in placed.order], "flips": list(placed.flips)}
 
-def geometry_pitch(geometry):
-    return nm(geometry.tracks["Metal1"]["pitch"])
-
-
 def plan(cell, template, topology, sizes, arrangement):
     """sizes maps each device to (width, fingers)."""
+    return planned(cell, template, topology, sizes, arrangement).drawn
+
+
+def planned(cell, template, topology, sizes, arrangement):
+    """The planner of a cell after its plan is drawn, the plan in its attribute drawn."""
     planner = Planner(cell, template, topology, sizes, arrangement)
     planner.place()
     limit = math.floor(planner.placed.width * WIDEN_SHARE)
@@ -2161,7 +2158,8 @@ def plan(cell, template, topology, sizes, arrangement):
             planner.use_trunks, planner.use_joins, planner.pins_last, planner.seed = trunks, joins, pins_last, seed
             try:
                 planner.route()
-                return planner.draw()
+                planner.drawn = planner.draw()
+                return planner
             except LinkError as error:
                 failure = failure or error
         net, column = failure.args[0], failure.args[1]

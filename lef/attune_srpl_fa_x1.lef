@@ -3,7 +3,7 @@ MACRO attune_srpl_fa_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN attune_srpl_fa_x1 0 0 ;
-  SIZE 21.120 BY 3.360 ;
+  SIZE 23.040 BY 3.360 ;
   SYMMETRY X Y ;
   SITE attune_site ;
   PIN A
@@ -11,15 +11,13 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.495 1.115 9.705 1.180 ;
-        RECT 9.495 1.180 10.075 1.340 ;
-        RECT 9.495 1.340 9.705 1.405 ;
-      LAYER Via1 ;
-        RECT 9.505 1.165 9.695 1.355 ;
-        RECT 8.545 1.585 8.735 1.775 ;
-      LAYER Metal2 ;
-        RECT 8.540 1.160 9.745 1.360 ;
-        RECT 8.540 1.360 8.740 1.825 ;
+        RECT 5.655 0.695 5.865 0.760 ;
+        RECT 5.655 0.760 6.035 0.985 ;
+        RECT 5.875 0.985 6.035 1.180 ;
+        RECT 5.825 1.180 6.320 1.340 ;
+        RECT 6.160 1.340 6.320 1.600 ;
+        RECT 6.160 1.600 8.935 1.760 ;
+        RECT 7.300 1.760 7.760 2.180 ;
     END
   END A
   PIN A_N
@@ -27,19 +25,11 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.735 2.375 3.945 2.825 ;
-      LAYER Via1 ;
-        RECT 4.225 1.585 4.415 1.775 ;
-        RECT 3.745 2.425 3.935 2.615 ;
-        RECT 6.715 2.425 6.905 2.615 ;
-      LAYER Metal2 ;
-        RECT 4.175 1.580 4.465 1.780 ;
-        RECT 4.220 1.780 4.420 2.420 ;
-        RECT 3.695 2.420 4.420 2.620 ;
-        RECT 5.660 2.420 6.955 2.620 ;
-        RECT 4.220 2.620 4.420 2.840 ;
-        RECT 5.660 2.620 5.860 2.840 ;
-        RECT 4.220 2.840 5.860 3.040 ;
+        RECT 10.455 0.695 10.665 0.985 ;
+        RECT 10.480 0.985 10.640 1.180 ;
+        RECT 10.000 1.180 11.215 1.340 ;
+        RECT 10.000 1.340 10.160 2.020 ;
+        RECT 8.105 2.020 10.160 2.180 ;
     END
   END A_N
   PIN B
@@ -47,7 +37,11 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.935 1.115 7.305 1.405 ;
+        RECT 9.495 0.695 9.705 0.760 ;
+        RECT 9.010 0.760 9.705 0.920 ;
+        RECT 9.495 0.920 9.705 0.985 ;
+        RECT 9.010 0.920 9.170 1.180 ;
+        RECT 8.960 1.180 9.220 1.340 ;
     END
   END B
   PIN B_N
@@ -55,10 +49,10 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.080 0.760 8.315 1.115 ;
-        RECT 8.055 1.115 8.315 1.180 ;
-        RECT 8.055 1.180 8.365 1.340 ;
-        RECT 8.055 1.340 8.265 1.405 ;
+        RECT 7.575 0.695 7.785 0.760 ;
+        RECT 7.575 0.760 8.030 0.985 ;
+        RECT 7.870 0.985 8.030 1.180 ;
+        RECT 7.820 1.180 8.080 1.340 ;
     END
   END B_N
   PIN CI
@@ -66,19 +60,27 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 16.215 2.375 16.425 2.825 ;
+        RECT 4.165 0.760 4.895 0.920 ;
+        RECT 4.735 0.920 4.895 1.180 ;
+        RECT 4.685 1.180 4.945 1.340 ;
+        RECT 4.165 0.920 4.325 2.375 ;
+        RECT 4.165 2.375 4.425 2.440 ;
+        RECT 11.415 2.375 11.625 2.440 ;
+        RECT 4.165 2.440 11.625 2.600 ;
+        RECT 4.215 2.600 4.425 2.665 ;
+        RECT 11.415 2.600 11.625 2.665 ;
       LAYER Via1 ;
-        RECT 15.835 0.745 16.025 0.935 ;
-        RECT 10.990 1.165 11.180 1.355 ;
-        RECT 16.225 2.425 16.415 2.615 ;
+        RECT 10.945 0.745 11.135 0.935 ;
+        RECT 16.225 0.745 16.415 0.935 ;
+        RECT 12.865 0.745 13.055 0.935 ;
+        RECT 11.425 2.425 11.615 2.615 ;
       LAYER Metal2 ;
-        RECT 15.785 0.740 16.900 0.940 ;
-        RECT 10.940 1.160 12.580 1.360 ;
-        RECT 12.380 1.360 12.580 2.000 ;
-        RECT 12.380 2.000 13.540 2.200 ;
-        RECT 13.340 2.200 13.540 2.420 ;
-        RECT 16.700 0.940 16.900 2.420 ;
-        RECT 13.340 2.420 16.900 2.620 ;
+        RECT 12.815 0.740 16.465 0.940 ;
+        RECT 10.895 0.740 11.185 0.940 ;
+        RECT 10.940 0.940 11.140 1.580 ;
+        RECT 10.940 1.580 11.620 1.780 ;
+        RECT 11.420 1.780 11.620 2.420 ;
+        RECT 11.375 2.420 11.665 2.620 ;
     END
   END CI
   PIN CI_N
@@ -86,18 +88,19 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.775 0.695 14.985 1.180 ;
-        RECT 14.660 1.180 14.985 1.340 ;
-        RECT 14.775 1.340 14.985 1.405 ;
+        RECT 22.455 0.535 22.665 0.985 ;
       LAYER Via1 ;
-        RECT 5.290 0.745 5.480 0.935 ;
-        RECT 14.785 1.165 14.975 1.355 ;
+        RECT 22.465 0.745 22.655 0.935 ;
+        RECT 12.385 1.165 12.575 1.355 ;
+        RECT 17.185 1.165 17.375 1.355 ;
       LAYER Metal2 ;
-        RECT 5.660 0.320 14.980 0.520 ;
-        RECT 5.660 0.520 5.860 0.740 ;
-        RECT 5.240 0.740 5.860 0.940 ;
-        RECT 14.780 0.520 14.980 1.160 ;
-        RECT 14.735 1.160 15.025 1.360 ;
+        RECT 12.380 0.320 22.660 0.520 ;
+        RECT 22.460 0.520 22.660 0.740 ;
+        RECT 22.415 0.740 22.705 0.940 ;
+        RECT 12.380 0.520 12.580 1.160 ;
+        RECT 17.180 0.520 17.380 1.160 ;
+        RECT 12.335 1.160 12.625 1.360 ;
+        RECT 17.135 1.160 17.425 1.360 ;
     END
   END CI_N
   PIN S
@@ -105,12 +108,11 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 20.360 1.180 20.620 1.340 ;
-        RECT 20.410 1.340 20.570 2.020 ;
-        RECT 20.360 2.020 20.620 2.280 ;
-        RECT 20.410 2.280 20.620 2.375 ;
-        RECT 20.410 2.375 20.745 2.600 ;
-        RECT 20.535 2.600 20.745 2.665 ;
+        RECT 22.355 1.180 22.615 1.340 ;
+        RECT 22.405 1.340 22.565 2.020 ;
+        RECT 22.355 2.020 22.640 2.280 ;
+        RECT 22.455 2.280 22.640 2.375 ;
+        RECT 22.455 2.375 22.665 2.665 ;
     END
   END S
   PIN S_N
@@ -118,11 +120,12 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.225 1.180 17.485 1.340 ;
-        RECT 17.275 1.340 17.435 2.020 ;
-        RECT 17.200 2.020 17.485 2.280 ;
-        RECT 17.200 2.280 17.385 2.375 ;
-        RECT 17.175 2.375 17.385 2.665 ;
+        RECT 18.135 2.375 18.345 2.825 ;
+      LAYER Via1 ;
+        RECT 18.145 2.425 18.335 2.615 ;
+        RECT 20.110 2.425 20.300 2.615 ;
+      LAYER Metal2 ;
+        RECT 18.095 2.420 20.350 2.620 ;
     END
   END S_N
   PIN CO
@@ -130,12 +133,16 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.120 1.180 2.380 1.340 ;
-        RECT 2.170 1.340 2.330 2.020 ;
-        RECT 2.120 2.020 2.380 2.280 ;
-        RECT 2.170 2.280 2.380 2.375 ;
-        RECT 2.170 2.375 2.505 2.600 ;
-        RECT 2.295 2.600 2.505 2.665 ;
+        RECT 1.815 2.375 2.025 2.825 ;
+      LAYER Via1 ;
+        RECT 0.160 2.425 0.350 2.615 ;
+        RECT 1.825 2.425 2.015 2.615 ;
+      LAYER Metal2 ;
+        RECT 1.340 2.000 2.020 2.200 ;
+        RECT 1.340 2.200 1.540 2.420 ;
+        RECT 1.820 2.200 2.020 2.420 ;
+        RECT 0.110 2.420 1.540 2.620 ;
+        RECT 1.775 2.420 2.065 2.620 ;
     END
   END CO
   PIN CO_N
@@ -143,14 +150,11 @@ MACRO attune_srpl_fa_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.815 0.535 2.025 0.985 ;
-      LAYER Via1 ;
-        RECT 1.825 0.745 2.015 0.935 ;
-        RECT 0.160 1.165 0.350 1.355 ;
-      LAYER Metal2 ;
-        RECT 1.775 0.740 2.065 0.940 ;
-        RECT 1.820 0.940 2.020 1.160 ;
-        RECT 0.110 1.160 2.020 1.360 ;
+        RECT 3.545 1.180 3.805 1.340 ;
+        RECT 3.595 1.340 3.755 2.020 ;
+        RECT 3.545 2.020 3.920 2.245 ;
+        RECT 3.545 2.245 3.945 2.280 ;
+        RECT 3.735 2.280 3.945 2.665 ;
     END
   END CO_N
   PIN VDD
@@ -160,16 +164,16 @@ MACRO attune_srpl_fa_x1
     PORT
       LAYER Metal1 ;
         RECT 0.695 2.120 0.955 2.280 ;
-        RECT 2.690 2.120 2.950 2.280 ;
-        RECT 12.380 2.120 12.640 2.280 ;
-        RECT 17.795 2.120 18.055 2.280 ;
-        RECT 19.790 2.120 20.050 2.280 ;
+        RECT 2.975 2.120 3.235 2.280 ;
+        RECT 13.805 2.120 14.065 2.280 ;
+        RECT 19.505 2.120 19.765 2.280 ;
+        RECT 21.785 2.120 22.045 2.280 ;
         RECT 0.745 2.280 0.905 3.205 ;
-        RECT 2.740 2.280 2.900 3.205 ;
-        RECT 12.430 2.280 12.590 3.205 ;
-        RECT 17.845 2.280 18.005 3.205 ;
-        RECT 19.840 2.280 20.000 3.205 ;
-        RECT 0.000 3.205 21.120 3.515 ;
+        RECT 3.025 2.280 3.185 3.205 ;
+        RECT 13.855 2.280 14.015 3.205 ;
+        RECT 19.555 2.280 19.715 3.205 ;
+        RECT 21.835 2.280 21.995 3.205 ;
+        RECT 0.000 3.205 23.040 3.515 ;
     END
   END VDD
   PIN VSS
@@ -178,250 +182,253 @@ MACRO attune_srpl_fa_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.155 21.120 0.155 ;
+        RECT 0.000 -0.155 23.040 0.155 ;
         RECT 0.745 0.155 0.905 1.180 ;
-        RECT 2.740 0.155 2.900 1.180 ;
-        RECT 12.430 0.155 12.590 1.180 ;
-        RECT 17.845 0.155 18.005 1.180 ;
-        RECT 19.840 0.155 20.000 1.180 ;
+        RECT 3.025 0.155 3.185 1.180 ;
+        RECT 13.855 0.155 14.015 1.180 ;
+        RECT 19.555 0.155 19.715 1.180 ;
+        RECT 21.835 0.155 21.995 1.180 ;
         RECT 0.695 1.180 0.955 1.340 ;
-        RECT 2.690 1.180 2.950 1.340 ;
-        RECT 12.380 1.180 12.640 1.340 ;
-        RECT 17.795 1.180 18.055 1.340 ;
-        RECT 19.790 1.180 20.050 1.340 ;
+        RECT 2.975 1.180 3.235 1.340 ;
+        RECT 13.805 1.180 14.065 1.340 ;
+        RECT 19.505 1.180 19.765 1.340 ;
+        RECT 21.785 1.180 22.045 1.340 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 9.975 1.535 10.185 1.825 ;
-      RECT 8.440 2.020 10.360 2.180 ;
-      RECT 8.535 0.760 10.595 0.920 ;
-      RECT 14.115 0.955 14.325 1.180 ;
-      RECT 14.090 1.180 14.350 1.340 ;
-      RECT 14.115 1.340 14.325 1.405 ;
-      RECT 13.000 0.760 13.730 0.920 ;
-      RECT 13.000 0.920 13.160 1.180 ;
-      RECT 12.950 1.180 13.210 1.340 ;
-      RECT 13.570 0.920 13.730 1.600 ;
-      RECT 13.570 1.600 15.775 1.760 ;
-      RECT 12.950 2.020 13.210 2.280 ;
-      RECT 12.950 2.280 13.325 2.375 ;
-      RECT 12.855 2.375 13.325 2.440 ;
-      RECT 13.570 1.760 13.730 2.440 ;
-      RECT 12.855 2.440 13.730 2.600 ;
+      RECT 10.935 0.760 13.065 0.920 ;
+      RECT 10.935 2.020 12.020 2.180 ;
+      RECT 10.435 1.600 12.590 1.760 ;
+      RECT 20.075 1.180 20.335 1.340 ;
+      RECT 20.125 1.340 20.285 2.020 ;
+      RECT 20.075 2.020 20.335 2.280 ;
+      RECT 20.100 2.280 20.310 2.665 ;
+      RECT 17.795 1.180 18.290 1.340 ;
+      RECT 18.130 1.340 18.290 1.535 ;
+      RECT 18.105 1.535 18.315 1.825 ;
+      RECT 18.130 1.825 18.290 2.020 ;
+      RECT 17.560 2.020 18.290 2.180 ;
+      RECT 17.560 2.180 17.720 2.375 ;
+      RECT 17.535 2.375 17.745 2.665 ;
+      RECT 14.400 0.955 14.610 1.180 ;
+      RECT 14.375 1.180 14.635 1.340 ;
+      RECT 14.400 1.340 14.610 1.405 ;
+      RECT 14.090 1.600 15.440 1.760 ;
+      RECT 15.800 2.020 16.060 2.180 ;
+      RECT 16.940 2.020 17.200 2.180 ;
+      RECT 15.280 1.760 15.440 2.375 ;
+      RECT 15.255 2.375 15.465 2.440 ;
+      RECT 15.850 2.180 16.010 2.440 ;
+      RECT 16.990 2.180 17.150 2.440 ;
+      RECT 15.255 2.440 17.150 2.600 ;
+      RECT 15.255 2.600 15.465 2.665 ;
+      RECT 15.735 1.535 15.945 1.600 ;
+      RECT 16.680 1.535 16.890 1.600 ;
+      RECT 15.735 1.600 16.890 1.760 ;
+      RECT 15.735 1.760 15.945 1.825 ;
+      RECT 16.680 1.760 16.890 1.825 ;
+      RECT 14.400 1.955 14.610 2.020 ;
+      RECT 14.375 2.020 14.635 2.440 ;
+      RECT 18.960 0.695 19.170 0.760 ;
+      RECT 16.705 0.760 19.170 0.920 ;
+      RECT 18.960 0.920 19.170 0.985 ;
+      RECT 16.705 0.920 16.865 1.180 ;
+      RECT 18.985 0.985 19.145 1.180 ;
+      RECT 16.655 1.180 16.915 1.340 ;
+      RECT 18.935 1.180 19.195 1.340 ;
+      RECT 18.985 1.340 19.145 2.020 ;
+      RECT 18.935 2.020 19.195 2.280 ;
+      RECT 16.215 0.695 16.425 0.985 ;
+      RECT 16.240 0.985 16.400 1.180 ;
+      RECT 16.085 1.180 16.400 1.340 ;
+      RECT 12.855 0.695 13.065 0.760 ;
+      RECT 12.375 1.115 12.585 1.180 ;
+      RECT 12.855 0.920 13.065 0.985 ;
+      RECT 17.175 1.115 17.385 1.180 ;
+      RECT 17.175 1.180 17.595 1.340 ;
+      RECT 17.175 1.340 17.385 1.405 ;
+      RECT 11.415 1.115 11.785 1.405 ;
+      RECT 12.880 1.180 13.495 1.340 ;
+      RECT 12.880 1.340 13.040 2.020 ;
+      RECT 12.095 1.180 12.585 1.340 ;
+      RECT 12.880 2.020 13.495 2.180 ;
+      RECT 13.235 2.180 13.495 2.280 ;
+      RECT 12.880 2.180 13.040 2.375 ;
+      RECT 11.860 2.180 12.020 2.440 ;
+      RECT 12.855 2.375 13.065 2.440 ;
+      RECT 11.860 2.440 13.065 2.600 ;
       RECT 12.855 2.600 13.065 2.665 ;
-      RECT 14.970 1.955 15.180 2.020 ;
-      RECT 14.945 2.020 15.205 2.180 ;
-      RECT 14.970 2.180 15.180 2.405 ;
-      RECT 15.825 0.695 16.035 0.985 ;
-      RECT 15.850 0.985 16.010 1.180 ;
-      RECT 15.800 1.180 16.060 1.340 ;
-      RECT 19.815 1.535 20.025 1.550 ;
-      RECT 19.615 1.550 20.225 1.810 ;
-      RECT 19.815 1.810 20.025 1.825 ;
-      RECT 18.390 0.695 18.600 0.985 ;
-      RECT 18.415 0.985 18.575 1.180 ;
-      RECT 18.365 1.180 18.625 1.340 ;
-      RECT 18.415 1.340 18.575 2.020 ;
-      RECT 18.365 2.020 18.625 2.280 ;
-      RECT 15.825 1.955 16.035 2.020 ;
-      RECT 15.825 2.020 16.345 2.180 ;
-      RECT 15.825 2.180 16.035 2.245 ;
-      RECT 11.835 0.695 12.045 0.985 ;
-      RECT 11.860 0.985 12.020 1.180 ;
-      RECT 17.655 1.535 17.865 1.550 ;
-      RECT 17.620 1.550 17.865 1.600 ;
-      RECT 18.070 1.550 18.230 1.600 ;
-      RECT 17.620 1.600 18.230 1.760 ;
-      RECT 17.620 1.760 17.865 1.810 ;
-      RECT 18.070 1.760 18.230 1.810 ;
-      RECT 17.655 1.810 17.865 1.825 ;
-      RECT 17.175 0.695 17.385 0.760 ;
-      RECT 16.420 0.760 17.385 0.920 ;
-      RECT 17.175 0.920 17.385 0.985 ;
-      RECT 16.420 0.920 16.580 1.180 ;
-      RECT 16.240 1.180 16.630 1.340 ;
-      RECT 16.240 1.340 16.400 1.535 ;
-      RECT 16.215 1.535 16.425 1.825 ;
-      RECT 11.415 1.955 11.625 2.020 ;
-      RECT 11.415 2.020 12.070 2.180 ;
-      RECT 11.415 2.180 11.625 2.245 ;
-      RECT 11.810 2.180 12.070 2.280 ;
-      RECT 10.670 1.600 10.930 1.760 ;
-      RECT 10.720 1.760 10.880 2.375 ;
-      RECT 10.695 2.375 10.905 2.665 ;
-      RECT 11.810 1.180 12.070 1.340 ;
-      RECT 10.435 0.920 10.595 1.180 ;
-      RECT 10.385 1.180 10.645 1.340 ;
-      RECT 19.220 1.180 19.480 1.340 ;
-      RECT 19.270 1.340 19.430 2.020 ;
-      RECT 19.220 2.020 19.480 2.280 ;
-      RECT 19.245 2.280 19.455 2.665 ;
-      RECT 10.980 0.955 11.190 1.180 ;
-      RECT 10.955 1.180 11.215 1.340 ;
-      RECT 10.980 1.340 11.190 1.405 ;
-      RECT 15.255 0.695 15.465 0.985 ;
-      RECT 15.280 0.985 15.440 1.180 ;
-      RECT 15.230 1.180 15.490 1.340 ;
-      RECT 11.895 1.535 12.105 1.600 ;
-      RECT 11.895 1.600 12.355 1.760 ;
-      RECT 11.895 1.760 12.105 1.825 ;
-      RECT 12.855 1.535 13.065 1.600 ;
-      RECT 12.665 1.600 13.065 1.760 ;
-      RECT 12.855 1.760 13.065 1.825 ;
-      RECT 8.440 2.180 8.600 2.440 ;
-      RECT 7.575 2.440 8.600 2.600 ;
-      RECT 7.575 2.600 7.785 2.665 ;
-      RECT 7.585 0.920 7.745 1.180 ;
-      RECT 7.535 1.180 7.795 1.340 ;
-      RECT 5.875 0.920 6.035 1.955 ;
-      RECT 4.400 2.020 4.660 2.180 ;
-      RECT 5.850 1.955 6.060 2.245 ;
-      RECT 4.450 2.180 4.610 2.440 ;
-      RECT 5.875 2.245 6.035 2.440 ;
-      RECT 4.115 1.180 4.375 1.340 ;
-      RECT 4.165 1.340 4.325 1.535 ;
-      RECT 4.165 1.535 4.425 1.760 ;
-      RECT 4.215 1.760 4.425 1.825 ;
-      RECT 4.450 2.440 6.035 2.600 ;
+      RECT 15.255 1.115 15.465 1.180 ;
+      RECT 15.255 1.180 15.775 1.340 ;
+      RECT 15.255 1.340 15.465 1.405 ;
+      RECT 13.335 1.535 13.545 1.600 ;
+      RECT 13.335 1.600 13.780 1.760 ;
+      RECT 13.335 1.760 13.545 1.825 ;
+      RECT 17.535 1.535 17.905 1.600 ;
+      RECT 17.510 1.600 17.905 1.760 ;
+      RECT 17.535 1.760 17.905 1.825 ;
+      RECT 19.530 1.535 19.740 1.550 ;
+      RECT 19.330 1.550 19.940 1.810 ;
+      RECT 19.530 1.810 19.740 1.825 ;
+      RECT 21.215 1.180 21.475 1.340 ;
+      RECT 21.265 1.340 21.425 1.955 ;
+      RECT 21.240 1.955 21.450 2.020 ;
+      RECT 21.215 2.020 21.475 2.280 ;
+      RECT 21.975 1.535 22.185 1.550 ;
+      RECT 21.610 1.550 21.770 1.600 ;
+      RECT 21.975 1.550 22.220 1.600 ;
+      RECT 21.610 1.600 22.220 1.760 ;
+      RECT 21.610 1.760 21.770 1.810 ;
+      RECT 21.975 1.760 22.220 1.810 ;
+      RECT 21.975 1.810 22.185 1.825 ;
+      RECT 12.375 1.340 12.585 1.405 ;
+      RECT 12.430 1.760 12.590 1.955 ;
+      RECT 12.405 1.955 12.615 2.245 ;
+      RECT 5.200 0.985 5.360 1.180 ;
+      RECT 5.200 1.180 5.515 1.340 ;
+      RECT 6.615 1.340 6.825 1.405 ;
+      RECT 7.095 1.340 7.305 1.405 ;
+      RECT 1.775 1.340 2.065 1.365 ;
+      RECT 10.935 1.955 11.145 2.020 ;
+      RECT 2.430 1.340 2.640 1.405 ;
+      RECT 2.455 1.405 2.615 2.020 ;
+      RECT 2.405 2.020 2.665 2.280 ;
+      RECT 10.935 2.180 11.145 2.245 ;
+      RECT 1.775 1.155 2.065 1.180 ;
+      RECT 2.430 1.115 2.640 1.180 ;
+      RECT 1.775 1.180 2.665 1.340 ;
       RECT 0.125 1.180 0.385 1.340 ;
-      RECT 0.150 1.340 0.360 1.405 ;
-      RECT 0.175 1.405 0.335 2.020 ;
-      RECT 4.215 0.695 4.425 0.760 ;
-      RECT 4.215 0.760 4.895 0.920 ;
-      RECT 4.215 0.920 4.425 0.985 ;
-      RECT 4.735 0.920 4.895 1.180 ;
-      RECT 4.685 1.180 4.945 1.340 ;
-      RECT 8.675 1.180 9.200 1.340 ;
-      RECT 9.040 1.340 9.200 1.535 ;
-      RECT 3.285 1.115 3.495 1.180 ;
-      RECT 3.260 1.180 3.520 1.340 ;
-      RECT 3.285 1.340 3.495 1.405 ;
-      RECT 3.310 1.405 3.470 2.020 ;
-      RECT 3.260 2.020 3.520 2.280 ;
-      RECT 3.260 2.280 3.470 2.375 ;
-      RECT 3.255 2.375 3.470 2.600 ;
-      RECT 3.255 2.600 3.465 2.665 ;
-      RECT 9.015 1.535 9.225 1.825 ;
-      RECT 0.125 2.020 0.385 2.280 ;
-      RECT 1.265 1.180 1.525 1.340 ;
-      RECT 8.535 0.695 8.745 0.760 ;
-      RECT 2.715 1.535 2.925 1.550 ;
-      RECT 8.535 0.920 8.745 0.985 ;
-      RECT 2.515 1.550 3.125 1.810 ;
-      RECT 2.715 1.810 2.925 1.825 ;
-      RECT 6.680 2.020 8.080 2.180 ;
-      RECT 6.730 2.180 6.890 2.375 ;
-      RECT 6.705 2.375 6.915 2.665 ;
-      RECT 1.315 1.340 1.475 1.955 ;
-      RECT 1.290 1.955 1.500 2.020 ;
-      RECT 1.265 2.020 1.525 2.280 ;
-      RECT 4.995 1.535 5.205 1.600 ;
-      RECT 4.970 1.600 5.230 1.760 ;
-      RECT 4.995 1.760 5.205 1.985 ;
-      RECT 0.720 1.535 0.930 1.550 ;
-      RECT 5.280 0.695 5.490 0.985 ;
-      RECT 5.305 0.985 5.465 1.180 ;
-      RECT 5.255 1.180 5.515 1.340 ;
-      RECT 6.395 1.180 6.655 1.340 ;
-      RECT 6.445 1.340 6.605 1.535 ;
-      RECT 6.420 1.535 6.630 1.825 ;
-      RECT 8.535 1.535 8.745 1.600 ;
-      RECT 7.250 1.600 8.745 1.760 ;
-      RECT 8.535 1.760 8.745 1.825 ;
+      RECT 0.175 1.340 0.335 2.020 ;
+      RECT 5.175 1.535 5.385 1.600 ;
+      RECT 0.855 1.535 1.065 1.550 ;
       RECT 0.520 1.550 1.130 1.810 ;
-      RECT 0.720 1.810 0.930 1.825 ;
-      RECT 0.150 1.115 0.360 1.180 ;
-      RECT 10.000 1.825 10.160 2.020 ;
-      RECT 5.875 0.760 7.745 0.920 ;
-      RECT 7.575 2.375 7.785 2.440 ;
+      RECT 0.855 1.810 1.065 1.825 ;
+      RECT 9.520 1.180 9.790 1.340 ;
+      RECT 9.520 1.340 9.680 1.535 ;
+      RECT 9.495 1.535 9.705 1.825 ;
+      RECT 3.000 1.535 3.210 1.550 ;
+      RECT 2.800 1.550 3.410 1.810 ;
+      RECT 3.000 1.810 3.210 1.825 ;
+      RECT 4.970 1.600 5.385 1.760 ;
+      RECT 5.175 1.760 5.385 1.825 ;
+      RECT 8.535 0.955 8.745 1.180 ;
+      RECT 8.390 1.180 8.745 1.340 ;
+      RECT 8.535 1.340 8.745 1.405 ;
+      RECT 0.125 2.020 0.385 2.280 ;
+      RECT 0.150 2.280 0.360 2.665 ;
+      RECT 6.615 1.115 6.825 1.180 ;
+      RECT 10.935 0.695 11.145 0.760 ;
+      RECT 7.095 1.115 7.305 1.180 ;
+      RECT 6.615 1.180 7.510 1.340 ;
+      RECT 10.935 0.920 11.145 0.985 ;
+      RECT 5.175 0.695 5.385 0.985 ;
+      RECT 1.335 0.695 1.545 0.760 ;
+      RECT 1.315 0.760 1.545 0.985 ;
+      RECT 1.315 0.985 1.475 1.180 ;
+      RECT 1.265 1.180 1.525 1.340 ;
+      RECT 1.315 1.340 1.475 1.600 ;
+      RECT 1.820 1.575 2.110 1.600 ;
+      RECT 1.315 1.600 2.110 1.760 ;
+      RECT 1.820 1.760 2.110 1.785 ;
+      RECT 1.315 1.760 1.475 2.020 ;
+      RECT 1.265 2.020 1.525 2.280 ;
+      RECT 6.705 1.955 6.915 2.020 ;
+      RECT 10.435 1.760 10.595 1.955 ;
+      RECT 5.540 2.020 6.915 2.180 ;
+      RECT 10.410 1.955 10.620 2.245 ;
+      RECT 6.705 2.180 6.915 2.245 ;
     LAYER Via1 ;
-      RECT 4.225 0.745 4.415 0.935 ;
-      RECT 8.545 0.745 8.735 0.935 ;
-      RECT 11.845 0.745 12.035 0.935 ;
-      RECT 15.265 0.745 15.455 0.935 ;
-      RECT 17.185 0.745 17.375 0.935 ;
-      RECT 18.400 0.745 18.590 0.935 ;
-      RECT 3.295 1.165 3.485 1.355 ;
-      RECT 14.125 1.165 14.315 1.355 ;
-      RECT 0.730 1.585 0.920 1.775 ;
-      RECT 2.725 1.585 2.915 1.775 ;
-      RECT 5.005 1.585 5.195 1.775 ;
-      RECT 6.430 1.585 6.620 1.775 ;
-      RECT 9.025 1.585 9.215 1.775 ;
-      RECT 9.985 1.585 10.175 1.775 ;
-      RECT 11.905 1.585 12.095 1.775 ;
-      RECT 12.865 1.585 13.055 1.775 ;
-      RECT 16.225 1.585 16.415 1.775 ;
-      RECT 17.665 1.585 17.855 1.775 ;
-      RECT 19.825 1.585 20.015 1.775 ;
-      RECT 1.300 2.005 1.490 2.195 ;
-      RECT 5.860 2.005 6.050 2.195 ;
-      RECT 11.425 2.005 11.615 2.195 ;
-      RECT 14.980 2.005 15.170 2.195 ;
-      RECT 15.835 2.005 16.025 2.195 ;
-      RECT 3.265 2.425 3.455 2.615 ;
-      RECT 7.585 2.425 7.775 2.615 ;
-      RECT 10.705 2.425 10.895 2.615 ;
+      RECT 1.345 0.745 1.535 0.935 ;
+      RECT 5.185 0.745 5.375 0.935 ;
+      RECT 18.970 0.745 19.160 0.935 ;
+      RECT 1.825 1.165 2.015 1.355 ;
+      RECT 2.440 1.165 2.630 1.355 ;
+      RECT 6.625 1.165 6.815 1.355 ;
+      RECT 7.105 1.165 7.295 1.355 ;
+      RECT 8.545 1.165 8.735 1.355 ;
+      RECT 11.425 1.165 11.615 1.355 ;
+      RECT 14.410 1.165 14.600 1.355 ;
+      RECT 15.265 1.165 15.455 1.355 ;
+      RECT 0.865 1.585 1.055 1.775 ;
+      RECT 1.870 1.585 2.060 1.775 ;
+      RECT 3.010 1.585 3.200 1.775 ;
+      RECT 5.185 1.585 5.375 1.775 ;
+      RECT 9.505 1.585 9.695 1.775 ;
+      RECT 13.345 1.585 13.535 1.775 ;
+      RECT 15.745 1.585 15.935 1.775 ;
+      RECT 16.690 1.585 16.880 1.775 ;
+      RECT 17.545 1.585 17.735 1.775 ;
+      RECT 18.115 1.585 18.305 1.775 ;
+      RECT 19.540 1.585 19.730 1.775 ;
+      RECT 21.985 1.585 22.175 1.775 ;
+      RECT 6.715 2.005 6.905 2.195 ;
+      RECT 10.420 2.005 10.610 2.195 ;
+      RECT 10.945 2.005 11.135 2.195 ;
+      RECT 12.415 2.005 12.605 2.195 ;
+      RECT 14.410 2.005 14.600 2.195 ;
+      RECT 21.250 2.005 21.440 2.195 ;
       RECT 12.865 2.425 13.055 2.615 ;
-      RECT 19.255 2.425 19.445 2.615 ;
+      RECT 15.265 2.425 15.455 2.615 ;
+      RECT 17.545 2.425 17.735 2.615 ;
     LAYER Metal2 ;
-      RECT 6.140 0.740 8.785 0.940 ;
-      RECT 6.140 0.940 6.340 1.160 ;
-      RECT 3.245 1.160 6.340 1.360 ;
-      RECT 14.075 1.160 14.500 1.360 ;
+      RECT 1.340 0.320 5.380 0.520 ;
+      RECT 1.340 0.520 1.540 0.740 ;
+      RECT 5.180 0.520 5.380 0.740 ;
+      RECT 1.295 0.740 1.585 0.940 ;
+      RECT 5.135 0.740 5.425 0.940 ;
+      RECT 1.340 1.160 2.065 1.360 ;
+      RECT 1.340 1.360 1.540 1.580 ;
+      RECT 0.815 1.580 1.540 1.780 ;
+      RECT 1.820 1.580 3.250 1.780 ;
+      RECT 16.640 1.580 17.785 1.780 ;
+      RECT 18.920 0.740 22.180 0.940 ;
+      RECT 21.980 0.940 22.180 1.580 ;
+      RECT 21.935 1.580 22.225 1.780 ;
+      RECT 8.060 0.320 9.220 0.520 ;
+      RECT 6.140 1.160 7.345 1.360 ;
+      RECT 7.100 1.360 7.300 1.580 ;
+      RECT 8.060 0.520 8.260 1.580 ;
+      RECT 9.020 0.520 9.220 1.580 ;
+      RECT 5.135 1.580 5.425 1.780 ;
+      RECT 7.100 1.580 8.260 1.780 ;
+      RECT 9.020 1.580 9.745 1.780 ;
+      RECT 5.180 1.780 5.380 2.000 ;
+      RECT 6.140 1.360 6.340 2.000 ;
+      RECT 9.500 1.780 9.700 2.000 ;
+      RECT 5.180 2.000 6.340 2.200 ;
+      RECT 9.500 2.000 10.660 2.200 ;
+      RECT 14.300 1.160 14.650 1.360 ;
       RECT 14.300 1.360 14.500 1.580 ;
-      RECT 14.300 1.580 16.465 1.780 ;
-      RECT 15.260 0.320 20.260 0.520 ;
-      RECT 15.260 0.520 15.460 0.740 ;
-      RECT 18.140 0.520 18.340 0.740 ;
-      RECT 15.215 0.740 15.505 0.940 ;
-      RECT 18.140 0.740 18.640 0.940 ;
-      RECT 20.060 0.520 20.260 1.580 ;
-      RECT 19.775 1.580 20.260 1.780 ;
-      RECT 10.460 0.740 13.060 0.940 ;
-      RECT 9.980 1.535 10.180 1.580 ;
-      RECT 10.460 0.940 10.660 1.580 ;
-      RECT 12.860 0.940 13.060 1.580 ;
-      RECT 12.815 1.580 14.020 1.780 ;
-      RECT 9.980 1.580 11.620 1.780 ;
-      RECT 9.980 1.780 10.180 1.825 ;
-      RECT 11.420 1.780 11.620 2.000 ;
-      RECT 13.820 1.780 14.020 2.000 ;
-      RECT 11.375 2.000 11.665 2.200 ;
-      RECT 13.820 2.000 16.075 2.200 ;
-      RECT 2.300 0.320 4.420 0.520 ;
-      RECT 4.220 0.520 4.420 0.740 ;
-      RECT 4.175 0.740 4.465 0.940 ;
-      RECT 2.300 0.520 2.500 1.580 ;
-      RECT 1.820 1.580 2.965 1.780 ;
-      RECT 1.295 1.955 1.495 2.000 ;
-      RECT 1.820 1.780 2.020 2.000 ;
-      RECT 1.295 2.000 2.020 2.200 ;
-      RECT 1.295 2.200 1.495 2.245 ;
-      RECT 5.810 2.000 7.780 2.200 ;
-      RECT 7.580 2.200 7.780 2.420 ;
-      RECT 7.535 2.420 7.825 2.620 ;
-      RECT 17.135 0.740 17.425 0.940 ;
-      RECT 17.180 0.940 17.380 1.580 ;
-      RECT 17.180 1.580 17.905 1.780 ;
-      RECT 17.660 1.780 17.860 2.420 ;
-      RECT 17.660 2.420 19.495 2.620 ;
-      RECT 0.380 1.580 0.970 1.780 ;
-      RECT 3.260 2.375 3.460 2.650 ;
-      RECT 0.380 1.780 0.580 2.840 ;
-      RECT 3.130 2.650 3.460 2.840 ;
-      RECT 0.380 2.840 3.460 3.040 ;
-      RECT 4.955 1.580 8.260 1.780 ;
-      RECT 8.975 1.580 9.265 1.780 ;
-      RECT 11.855 1.580 12.145 1.780 ;
-      RECT 8.060 1.780 8.260 2.420 ;
-      RECT 9.020 1.780 9.220 2.420 ;
-      RECT 8.060 2.420 10.945 2.620 ;
+      RECT 13.295 1.580 13.585 1.780 ;
+      RECT 14.300 1.580 15.985 1.780 ;
+      RECT 13.340 1.780 13.540 2.000 ;
+      RECT 14.300 1.780 14.500 2.000 ;
+      RECT 12.365 2.000 14.650 2.200 ;
+      RECT 18.065 1.580 19.780 1.780 ;
+      RECT 19.580 1.780 19.780 2.000 ;
+      RECT 19.580 2.000 21.490 2.200 ;
+      RECT 8.495 1.160 8.785 1.360 ;
+      RECT 6.665 2.000 7.300 2.200 ;
+      RECT 10.895 2.000 11.185 2.200 ;
+      RECT 7.100 2.200 7.300 2.420 ;
+      RECT 8.540 1.360 8.740 2.420 ;
+      RECT 10.940 2.200 11.140 2.420 ;
+      RECT 7.100 2.420 11.140 2.620 ;
+      RECT 15.215 1.160 16.420 1.360 ;
+      RECT 16.220 1.360 16.420 2.420 ;
+      RECT 16.220 2.420 17.785 2.620 ;
+      RECT 2.390 1.160 4.420 1.360 ;
+      RECT 11.375 1.160 12.100 1.360 ;
+      RECT 4.220 1.360 4.420 1.580 ;
+      RECT 4.220 1.580 4.900 1.780 ;
+      RECT 4.700 1.780 4.900 2.840 ;
+      RECT 11.900 1.360 12.100 2.840 ;
+      RECT 4.700 2.840 12.100 3.040 ;
       RECT 12.815 2.420 13.105 2.620 ;
-      RECT 10.460 2.620 10.660 2.840 ;
-      RECT 11.900 1.780 12.100 2.840 ;
+      RECT 15.215 2.420 15.505 2.620 ;
       RECT 12.860 2.620 13.060 2.840 ;
-      RECT 10.460 2.840 13.060 3.040 ;
+      RECT 15.260 2.620 15.460 2.840 ;
+      RECT 12.860 2.840 15.460 3.040 ;
   END
 END attune_srpl_fa_x1

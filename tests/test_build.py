@@ -29,7 +29,7 @@ def test_build_and_views(project, capsys):
         assert (project / "build" / view).is_file()
     assert cli.main(["views"]) == 0
     assert "| attune_tap | klayout | test | 1.61 |" in (project / "README.md").read_text()
-    assert "| attune_srpl_fa_x1 | klayout | test | 59.67 |" in (project / "README.md").read_text()
+    assert "| attune_srpl_fa_x1 | klayout | test | 70.96 |" in (project / "README.md").read_text()
     assert (project / "lef" / "attune_srpl_xor2_x1.lef").is_file()
 
 

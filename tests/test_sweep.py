@@ -1,9 +1,9 @@
-import os
 from pathlib import Path
 
 import pytest
 
 from attune import sweep
+from attune.plan import PlanError
 from attune.sweep import COLUMNS, Point, SweepError, check_points, parse_range, read_manifest, read_points, sizes_of, write_points
 from attune.tables import load_sizes
 from attune.topology import size_keys
@@ -103,23 +103,6 @@ def test_bad_command_line(capsys, tmp_path):
 LIMITS = {"nmos": 0.95, "pmos": 0.75}
 
 
-def plan_grid(topology):
-    from attune.floorplan import plan_cell
-    from attune.plan import PlanError
-    from attune.tables import load_template
-
-    template = load_template(ROOT / "template.toml")
-    grid = parse_range("0.5:3:6", "--pratio")
-    drawn, refused = [], {}
-    for point in check_points(grid, grid, BASE, "fa", topology):
-        try:
-            plan_cell(point.name, template, sizes_of(point, BASE, LIMITS))
-            drawn.append(point.name)
-        except PlanError as error:
-            refused[point.name] = str(error)
-    return drawn, refused
-
-
 def test_default_grid_fits_the_bands():
     # every point of the default grid gets latch fingers that fit their band, on the 5 nm grid
     grid = parse_range("0.5:3:6", "--pratio")
@@ -132,16 +115,30 @@ def test_default_grid_fits_the_bands():
             assert devices[key]["fingers"] == 1 or devices[key]["width"] / (devices[key]["fingers"] - 1) > LIMITS[kind]
 
 
-# planning the 36 points of one topology takes about an hour of CPU, so this runs outside CI
-# (ATTUNE_SLOW=1); the unbuffered and two-level adders have no arrangement yet
-@pytest.mark.skipif(not os.environ.get("ATTUNE_SLOW"), reason="plans 36 adders, about an hour of CPU; run with ATTUNE_SLOW=1")
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: finding 24, some points of the buffered adder find no route, and the "
-                          "unbuffered and two-level adders have no arrangement")
-@pytest.mark.parametrize("topology", ["srpl_fa", "srpl_fa_unbuffered", "srpl_fa_two_level"])
-def test_default_grid_every_point(topology):
-    drawn, refused = plan_grid(topology)
-    assert refused == {}
+# points of the buffered adder's default grid that the planner does not plan, each a listed miss
+GRID_MISSES = {}
+
+
+def grid_point(point):
+    if point.name not in GRID_MISSES:
+        return pytest.param(point, id=point.name)
+    reason = f"listed miss: {point.name} does not plan ({GRID_MISSES[point.name]})"
+    return pytest.param(point, id=point.name, marks=pytest.mark.xfail(strict=True, raises=PlanError, reason=reason))
+
+
+GRID = parse_range("0.5:3:6", "--pratio")
+
+
+# the grid of the buffered adder plans in make test; the unbuffered and two-level adders have no
+# arrangement yet, which a pending row lists
+@pytest.mark.parametrize("point", [grid_point(point) for point in check_points(GRID, GRID, BASE, "fa", "srpl_fa")])
+def test_default_grid_point_plans(point, tmp_path, monkeypatch):
+    from attune.floorplan import plan_cell
+    from attune.tables import load_template
+
+    monkeypatch.setenv("ATTUNE_PLANS", str(tmp_path))
+    plan = plan_cell(point.name, load_template(ROOT / "template.toml"), sizes_of(point, BASE, LIMITS))
+    assert plan.pins and plan.width > 0
 
 
 def test_result_kept_for_the_same_inputs(tmp_path):

@@ -8,7 +8,7 @@ module attune_inv_x1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.040751:0.059698:0.084993, 0.039767:0.056998:0.082668);
+        (A => Y) = (0.05449:0.077738:0.11731, 0.051147:0.070154:0.1096);
     endspecify
 endmodule
 `endcelldefine

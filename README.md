@@ -68,7 +68,7 @@ Every side state is a timing group of its own under its `when`, so that a minimu
 
 ## Sweep
 
-`attune sweep fa --pratio 0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125` (`make sweep`) sweeps the latch ratios of the full adder: latch pMOS and latch nMOS width over the width of the pass nMOS, from START to STOP in COUNT points. It first adds every process and temperature that pick requires (spec.toml [pick]) and says so, and writes build/sweep/fa/manifest.json with the grid, topology, processes, temperatures and the hold of the cascade bench. Each point is a cell of its own (attune_srpl_fa_x1_p050_n100 for ratios 0.5 and 1.0), drawn into build/sweep/fa by the planner. One `signoff run --only drc,lvs,pex` on a generated configuration judges all drawn points, and `signoff extract` writes their netlists. The cascade bench then runs every point that passed at every process and temperature, each state held for the hold of spec.toml, and build/sweep/fa/points.csv gets a row for each point, process and temperature with delay, energy, area and the status ok, noflip, drc, lvs or error (with its reason). A point that does not flip has no delay. Runs are kept by the hash of their deck and netlist, so an interrupted sweep loses only its unfinished runs. Each latch device takes the least finger count that fits its band. The planner has an arrangement for the buffered adder only, and some points of its grid find no route, so those end as errors with their reason.
+`attune sweep fa --pratio 0.5:3:6 --nratio 0.5:3:6 --corners tt,ss --temps -40,27,125` (`make sweep`) sweeps the latch ratios of the full adder: latch pMOS and latch nMOS width over the width of the pass nMOS, from START to STOP in COUNT points. It first adds every process and temperature that pick requires (spec.toml [pick]) and says so, and writes build/sweep/fa/manifest.json with the grid, topology, processes, temperatures and the hold of the cascade bench. Each point is a cell of its own (attune_srpl_fa_x1_p050_n100 for ratios 0.5 and 1.0), drawn into build/sweep/fa by the planner. One `signoff run --only drc,lvs,pex` on a generated configuration judges all drawn points, and `signoff extract` writes their netlists. The cascade bench then runs every point that passed at every process and temperature, each state held for the hold of spec.toml, and build/sweep/fa/points.csv gets a row for each point, process and temperature with delay, energy, area and the status ok, noflip, drc, lvs or error (with its reason). A point that does not flip has no delay. Runs are kept by the hash of their deck and netlist, so an interrupted sweep loses only its unfinished runs. Each latch device takes the least finger count that fits its band. The planner has an arrangement for the buffered adder only, and the points of its grid that do not plan end as errors with their reason.
 
 ## Template
 
@@ -76,14 +76,20 @@ Rows are 3.36 um high, eight Metal1 tracks of 0.42 um, on the site attune_site o
 
 ## Layout writers
 
-The planner (attune/planner.py) turns a topology, its size table and an arrangement into a cell plan. The arrangement (attune/floorplan.py) gives only the order of the diffusion chains in each band, the n and p devices that share a gate column, and the complementary nets to keep apart. Every position comes from the rule values of attune/rules.py, template.toml and the device widths. Contact and gate columns are 0.285 um apart, the widest finger is 0.95 um in the n band and 0.75 um in the p band, and a device with `fingers = N` is drawn as N gates with source and drain shared in turn. A device too wide for its fingers is an error that names the least finger count that fits. The nets are then routed one by one on a grid of poly, Metal1 and Metal2 by a least-cost search. Each step of the search is checked against the kit's spacing, width and enclosure rules, and a turn, a cut and a step beside the complementary net each cost extra. A net that finds no path rips up the routes in its way, and those are routed again. Pins land on a crossing of the Metal1 and Metal2 tracks of template.toml where one is free, and otherwise off the grid, where the pin-access test lists them. The plan of a cell is kept in build/plans under a hash of the planner's sources, the template and the size table, because the adder takes minutes to route. Each size table names the writer that draws its cell: PDKMaster with c4m-pdk-ihpsg13g2, or klayout.db with a written reason. A unit test draws every cell with both writers and compares the GDS layer by layer. Without PDKMaster the build stops rather than letting klayout.db stand in for it. The table below is written by `make views`.
+The planner (attune/planner.py) turns a topology, its size table and an arrangement into a cell plan. The arrangement (attune/floorplan.py) gives only the islands: the diffusion chains of each band, the n and p devices that share a gate column, and the complementary nets. Every position comes from the rule values of attune/rules.py, template.toml and the device widths. Contact and gate columns are 0.285 um apart, the widest finger is 0.95 um in the n band and 0.75 um in the p band, and a device with `fingers = N` is drawn as N gates with source and drain shared in turn. A device too wide for its fingers is an error that names the least finger count that fits.
+
+Chains that share a column form a unit. The planner orders and turns the units by the least weighted span of their nets (latch nodes weigh 4, other signal nets 1 and the rails nothing), among the orders in which no column is crossed by more nets than it has free lanes. The free lanes of a column are the five Metal2 rows that a via reaches and the Metal1 rows that the unit's own strips, contacts and rails leave open, less two for each pin counted at its net's first column. A near-full column is costed too, so that routes keep room to cross it. Where the orders and turns number at most 5000, every one is tried, and beyond that 3000 moves of a search with seed 1. A cell that no order fits is an error that names the column, its nets and its lanes.
+
+The n contacts sit on the Metal1 row at 1.26 um, the p contacts reach down to the row at 2.10 um, and the gate contacts stand on the channel row at 1.68 um. Where an n island lies under an empty p band, the gates of two nets that alternate along it take their contacts on the channel row and on the band's rows in turn. An n and a p contact of one net in one column are joined by Metal1 across the channel where the gate contacts beside them can stand 60 nm off their columns, and pads of one net that come that close are bridged. Routing then runs on the rows of the template's Metal1 tracks and on the columns and the Metal2 tracks: Metal1 and Metal2 along the rows, Metal1 up the columns and the tracks, Metal2 up the block's Metal2 tracks only. Each net that spans more than 0.6 um first takes a trunk, the cheapest row free along its extent that each of its terminals can reach, in left-edge order with the latch nodes first. A complementary pair chooses its two trunks together and never on neighbouring rows. Links from each terminal to its net are found by a least-cost search, and each pin takes the crossing of a Metal1 row and a Metal2 track nearest its net, with the via landing and one row pitch of its Metal2 track kept free. Every step of a search is checked against every shape near it by the kit's spacing rules. Routes that clash are taken up and routed again at a rising price, with a history price on the steps where they clashed. A gap that a route leaves against its own net is filled. Where a width still clashes, the planner tries the routes without trunks, without joins, with the pins first and with shuffled nets, and then widens the cell, once in every gap and then in the gaps where room was needed, up to a quarter of its placed width. The plan ends with the minimum area of every piece of metal and a rule check of its own. Each plan carries a report: each net's span, its wiring estimate from the merged shapes by layer (the area and edge capacitance of the kit's Magic extraction rules, gates over Activ left out), the columns and the worst cut.
+
+The plan of a cell is kept in build/plans under a hash of the planner's sources, the template and the size table. Each size table names the writer that draws its cell: PDKMaster with c4m-pdk-ihpsg13g2, or klayout.db with a written reason. A unit test draws every cell with both writers and compares the GDS layer by layer. Without PDKMaster the build stops rather than letting klayout.db stand in for it. The table below is written by `make views`.
 
 <!-- writer table: written by attune views -->
 | cell | layout writer | why | area (um2) |
 |---|---|---|---|
 | attune_inv_x1 | pdkmaster | PDKMaster drew every device of the cell | 4.84 |
 | attune_tap | pdkmaster | PDKMaster drew every device of the cell | 1.61 |
-| attune_srpl_xor2_x1 | pdkmaster | PDKMaster drew every device of the cell | 19.35 |
-| attune_srpl_fa_x1 | pdkmaster | PDKMaster drew every device of the cell | 70.96 |
-| attune_srpl_in_x1 | pdkmaster | PDKMaster drew every device of the cell | 16.13 |
+| attune_srpl_xor2_x1 | pdkmaster | PDKMaster drew every device of the cell | 25.80 |
+| attune_srpl_fa_x1 | pdkmaster | PDKMaster drew every device of the cell | 77.41 |
+| attune_srpl_in_x1 | pdkmaster | PDKMaster drew every device of the cell | 17.74 |
 <!-- end of writer table -->
