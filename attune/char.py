@@ -57,6 +57,9 @@ MIN_STEP = 0.05
 CHECK_RAMP = 2
 WAVEFORM_PF = 0.01
 WAVEFORM_SHARES = (0.01, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.99)
+# the library has one driver waveform, the typical corner's: the ideal sources of gate inputs follow it at
+# every corner and every Liberty records it, as signoff [models] waveform re-simulates the arcs with it
+WAVEFORM_CORNER = ("tt", 27)
 # the single-point check of a fitted capacitance: the driver into it, simulated, against the grid's
 # interpolated delay and slew
 CHECK_TOLERANCE = 0.03
@@ -263,6 +266,14 @@ def corner(process, temp, kit=KIT, spec_path=None):
         raise CharError(f"{process}: temperature {temp:g} C is not in spec.toml [temperature] "
                         f"({', '.join(f'{value:g}' for value in temps)})")
     return Corner(process, temp, supply[process])
+
+
+def library_corner(of, spec_path=None):
+    """The corner whose driver waveform the library records, at the supply of spec.toml."""
+    process, temp = WAVEFORM_CORNER
+    if (of.process, of.temp) == WAVEFORM_CORNER:
+        return of
+    return corner(process, temp, spec_path=spec_path)
 
 
 def temperatures(spec_path=None):
@@ -909,13 +920,18 @@ def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspic
     init = kit_init()
     drive = drive_of(driver([cell.name for cell in cells], corner.early), extracted)
 
-    # the driver grid first, since the ideal sources of gate inputs follow its waveform
+    # the driver grids first, since the ideal sources of gate inputs follow the typical corner's waveform
     grid_of = grid_run(corner, drive, runs_dir, init)
-    grid_figures = run_all([grid_of], 1, ngspice, echo)[grid_of]["figures"]
+    typical = library_corner(corner)
+    typical_of = grid_of if typical == corner else grid_run(
+        typical, drive_of(driver([cell.name for cell in cells], typical.early), extracted), runs_dir, init)
+    grids = run_all(list(dict.fromkeys((grid_of, typical_of))), min(jobs, 2), ngspice, echo)
+    grid_figures = grids[grid_of]["figures"]
+    recorded = grids[typical_of]["figures"]["waveform"]
     try:
-        shape = liberty.full_swing(grid_figures["waveform"])
+        shape = liberty.full_swing(recorded)
     except liberty.LibertyError as error:
-        raise CharError(f"{grid_of.label}: {error}") from None
+        raise CharError(f"{typical_of.label}: {error}") from None
     runs = plan(cells, corner, extracted, runs_dir, init, drive, shape)
     truths = [truth_run(cell, corner, extracted, runs_dir, init.read_text()) for cell in cells if cell.name in TRUTH_OF]
     echo(f"{corner.name}: {len(runs) + len(truths)} ngspice runs of {len(cells)} cells on {jobs} cores, gate inputs "
@@ -932,7 +948,7 @@ def characterise(cells, corner, jobs, extracted=EXTRACTED, runs_dir=RUNS, ngspic
               for cell in cells]
     for each in tables:
         each.driver = drive.cell
-        each.waveform = grid_figures["waveform"]
+        each.waveform = recorded
     check = check_capacitance(tables, corner, drive, extracted, runs_dir, init, jobs, ngspice, echo)
     for each in tables:
         each.check = check

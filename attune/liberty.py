@@ -90,7 +90,10 @@ def waveform_group(shape, ramps):
 
 
 def header(corner, driver, shape, ramps, loads):
+    from attune.char import WAVEFORM_CORNER
+
     name = corner.library
+    typical = f"{WAVEFORM_CORNER[0]} {WAVEFORM_CORNER[1]:g} C"
     waveform = ""
     if shape:
         waveform = (f"  lu_table_template (waveform_{len(ramps)}x{len(shape)}) {{\n"
@@ -98,7 +101,7 @@ def header(corner, driver, shape, ramps, loads):
                     + waveform_group(shape, ramps))
     return f"""/* written by {GENERATOR} from the netlists of signoff extract signoff/attune.toml */
 library ({name}) {{
-  comment : "attune-srpl at {corner.process} {corner.vdd:.2f} V {corner.temp:g} C. An input that reaches only transistor gates is driven from an ideal source whose edge is the driver waveform at the 20% to 80% slew of its tables' index, and its rise or fall capacitance is the charge that it draws over VDD. Every other input is driven by the output stage of {driver}, itself fed by a straight ramp, and its tables are indexed by the 20% to 80% slew that this driver gives into the pin's rise or fall capacitance, which is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted over the ramps. Each capacitance is taken over the side states as the {'least' if corner.early else 'largest'}. Each delay runs from the real pin's 50% point. Dual-rail pairs switch together, each from a source or driver of its own, and every complement input has arcs of its own. Each side state is a timing group under its own when. The driver waveform is the driver's output into a capacitor, normalized to its 20% to 80% slew. Cell areas are the LEF sizes.";
+  comment : "attune-srpl at {corner.process} {corner.vdd:.2f} V {corner.temp:g} C. An input that reaches only transistor gates is driven from an ideal source whose edge is the driver waveform at the 20% to 80% slew of its tables' index, and its rise or fall capacitance is the charge that it draws over VDD. Every other input is driven by the output stage of {driver}, itself fed by a straight ramp, and its tables are indexed by the 20% to 80% slew that this driver gives into the pin's rise or fall capacitance, which is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted over the ramps. Each capacitance is taken over the side states as the {'least' if corner.early else 'largest'}. Each delay runs from the real pin's 50% point. Dual-rail pairs switch together, each from a source or driver of its own, and every complement input has arcs of its own. Each side state is a timing group under its own when. The driver waveform is the library's one, the output of the driver at {typical} into a capacitor, normalized to its 20% to 80% slew, and the ideal sources of every corner follow it. Cell areas are the LEF sizes.";
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
   current_unit : "1uA";

@@ -396,11 +396,13 @@ def test_driver_waveform_by_hand():
         liberty.full_swing([[0.8, 0.1], [0.5, 0.2], [2.9, 0.99], [3.0, 0.995]])
 
 
-def test_signoff_waveform_is_the_typical_liberty_one():
-    # the waveform that signoff re-simulates the arcs with is the one that the typical Liberty records
+@pytest.mark.parametrize("library", ["attune_tt_1p20V_27C.lib", "attune_ss_1p08V_125C.lib", "attune_ss_1p08V_m40C.lib",
+                                     "attune_sf_1p08V_m40C.lib", "attune_ff_1p32V_m40C.lib"])
+def test_signoff_waveform_is_the_liberty_one(library):
+    # the waveform that signoff re-simulates the arcs with is the one that every Liberty records
     import tomllib
     configured = tomllib.loads((ROOT / "signoff" / "attune.toml").read_text())["models"]["waveform"]
-    text = (ROOT / "lib" / "attune_tt_1p20V_27C.lib").read_text()
+    text = (ROOT / "lib" / library).read_text()
     group = text[text.index("normalized_driver_waveform"):]
     index_1 = [float(value) for value in re.search(r'index_1 \("([^"]+)"\)', group).group(1).split(",")]
     shares = [float(value) for value in re.search(r'index_2 \("([^"]+)"\)', group).group(1).split(",")]
@@ -614,3 +616,37 @@ def test_gate_arc_measured_from_its_source(tmp_path):
     for name in ("cell_fall", "cell_rise"):
         assert all(value == pytest.approx(lag, abs=1e-3) for row in group["tables"][name] for value in row)
     assert group["tables"]["fall_transition"][4][0] == pytest.approx(char.SLEWS_NS[4], abs=2e-3)
+
+
+OTHER = [[0.0, 0.01], [0.8, 0.2], [1.2, 0.5], [1.7, 0.8], [3.0, 0.99]]
+
+
+@pytest.mark.parametrize("typical, own", [(RECORDED, OTHER), (OTHER, RECORDED)])
+def test_every_corner_follows_the_typical_waveform(tmp_path, monkeypatch, typical, own):
+    # at ss -40 C the ideal sources follow the waveform of the tt 27 C driver grid, not the corner's own,
+    # whichever of the two is the slower edge
+    folder = schematic_folder(tmp_path, "attune_inv_x1")
+    seen = {}
+
+    def fake_run_all(runs, jobs, ngspice, echo):
+        seen["grids"] = sorted(run.corner.name for run in runs)
+        return {run: {"figures": {"grid": fake_grid(), "waveform": typical if run.corner.process == "tt" else own},
+                      "cpu_s": 0.0, "kept": False} for run in runs}
+
+    class Planned(Exception):
+        pass
+
+    def fake_plan(cells, corner, extracted, runs, init, drive, shape):
+        seen["shape"] = shape
+        raise Planned
+
+    monkeypatch.setattr(char, "run_all", fake_run_all)
+    monkeypatch.setattr(char, "plan", fake_plan)
+    with pytest.raises(Planned):
+        char.characterise([load_cell("attune_inv_x1")], corner("ss", -40), 2, folder, tmp_path / "runs",
+                          echo=lambda text: None)
+    assert seen["grids"] == ["ss_1p08V_m40C", "tt_1p20V_27C"]
+    assert seen["shape"] == liberty.full_swing(typical)
+    with pytest.raises(Planned):
+        char.characterise([load_cell("attune_inv_x1")], TT, 2, folder, tmp_path / "runs", echo=lambda text: None)
+    assert seen["grids"] == ["tt_1p20V_27C"]
