@@ -619,8 +619,17 @@ def slice_deck(setup, start, vector, saved, corner):
         lines.append(f"v_{clean(port)} {nodes.name(('net', port))} 0 {'{vdd}' if level else '0'}\n")
     for port in block.outputs:
         lines.append(f"c_load_{clean(port)} {nodes.name(('net', port))} 0 {OUTPUT_LOAD_PF}p\n")
+    lines.append(nodesets(setup, vector | {start.pin: 0 if start.edge == "rise" else 1}, corner))
     lines.append(control(stop_ns(), saved))
     return "".join(lines)
+
+
+def nodesets(setup, ports, corner):
+    """Every net at its logic level before the start edge. Without them the operating point of a chain
+    can settle where an input cell's outputs sit between the rails, held by the pass inputs that they feed."""
+    levels = setup.logic.levels(ports)
+    pairs = [f"v({setup.nodes.name(('net', net))})={corner.vdd if level else 0:g}" for net, level in sorted(levels.items())]
+    return "".join(f".nodeset {' '.join(pairs[start:start + 8])}\n" for start in range(0, len(pairs), 8))
 
 
 def stage_deck(setup, instance, drives, levels, saved, corner, title):

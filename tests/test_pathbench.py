@@ -188,3 +188,18 @@ def test_vectors_past_the_limit(tmp_path):
     block, logic = csa4_logic(tmp_path)
     points = points_of(points_from_report(FIXTURES / "opensta_path_ss125.txt", block)[0])
     assert [len(sensitize(points, logic, limit)[0]) for limit in (1, 2, 3)] == [1, 2, 2]
+
+
+@pytest.mark.parametrize("edge, before", [("rise", {"a": 0, "t": 0, "c": 1, "y": 0, "z": 1}),
+                                          ("fall", {"a": 1, "t": 1, "c": 0, "y": 1, "z": 0})])
+def test_slice_deck_sets_every_net_at_its_level_before_the_edge(tmp_path, edge, before):
+    setup = pathbench.prepare(("ss", 125), tmp_path / "runs", chain_block(tmp_path), schematics(tmp_path), design="chain")
+    deck = pathbench.slice_deck(setup, pathbench.Point("a", None, None, "a", edge), {}, [], setup.corner)
+    found = {}
+    for line in deck.splitlines():
+        if line.startswith(".nodeset "):
+            for pair in line.split()[1:]:
+                node, value = pair.split("=")
+                found[node] = float(value)
+    assert found == {f"v({setup.nodes.name(('net', net))})": 1.08 * level for net, level in before.items()}
+    assert deck.index(".nodeset") < deck.index(".tran")
