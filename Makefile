@@ -25,7 +25,12 @@ JOBS ?= $(shell $(VENV)/bin/python -c 'import os; print(len(os.sched_getaffinity
 PYTEST = PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m pytest -q -rs
 
 test: $(INSTALLED)
-	$(PYTEST) -n $(JOBS) --dist loadgroup -m "not extracted" tests
+	$(PYTEST) -n $(JOBS) --dist loadgroup -m "not extracted and not grid" tests
+
+# the plan of every point of the buffered adder's default grid, a benchmark outside CI until the
+# planner plans a point in seconds (signoff/pending, release1:study:sweep)
+grid: $(INSTALLED)
+	$(PYTEST) -n $(JOBS) -m grid --durations=0 tests/test_sweep.py
 
 # the five sign-off corners, process/temperature
 LIB_CORNERS = tt/27 ss/125 ss/-40 sf/-40 ff/-40
@@ -72,4 +77,4 @@ wiring: all
 	$(PYTEST) -m extracted tests
 	PYTHONPATH=$(CURDIR) $(VENV)/bin/python -m attune.wiring core
 
-.PHONY: all cell views test wiring lib lib-install block timing sweep sweep-ci plan-times
+.PHONY: all cell views test grid wiring lib lib-install block timing sweep sweep-ci plan-times

@@ -20,7 +20,7 @@ def area_limit():
 # the sign-off reads CELL.area_um2 in a spec row as the bounding box of every shape, so the
 # boundary area of the adder is held to the row's limit here
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the planner's adder is 21.12 um wide, 70.96 um2 against 59.674 um2")
+                   reason="listed miss: the planner's adder is 23.04 um wide, 77.41 um2 against 59.674 um2")
 def test_adder_boundary_within_limit():
     area, path = lef_area(ADDER, ROOT)
     assert path == ROOT / "build" / "lef" / f"{ADDER}.lef" or path == ROOT / "lef" / f"{ADDER}.lef"

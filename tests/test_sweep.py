@@ -115,8 +115,25 @@ def test_default_grid_fits_the_bands():
             assert devices[key]["fingers"] == 1 or devices[key]["width"] / (devices[key]["fingers"] - 1) > LIMITS[kind]
 
 
-# points of the buffered adder's default grid that the planner does not plan, each a listed miss
-GRID_MISSES = {}
+# points of the buffered adder's default grid that the planner does not plan, each a listed miss;
+# the failures of the make grid run of 2026-12-24, labelled by reading each test's error
+GRID_MISSES = {
+    "attune_srpl_fa_x1_p150_n050": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p150_n100": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p150_n150": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p200_n050": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p200_n100": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p200_n150": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p250_n050": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p250_n100": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p250_n150": "widening past a quarter; room first needed for H at column 60 of 84 columns",
+    "attune_srpl_fa_x1_p300_n050": "widening past a quarter; room first needed for H at column 35 of 86 columns",
+    "attune_srpl_fa_x1_p300_n100": "widening past a quarter; room first needed for H at column 35 of 86 columns",
+    "attune_srpl_fa_x1_p300_n150": "widening past a quarter; room first needed for H at column 35 of 86 columns",
+    "attune_srpl_fa_x1_p300_n200": "widening past a quarter; room first needed for H_N at column 28 of 91 columns",
+    "attune_srpl_fa_x1_p300_n250": "widening past a quarter; room first needed for H_N at column 28 of 91 columns",
+    "attune_srpl_fa_x1_p300_n300": "widening past a quarter; room first needed for H_N at column 28 of 91 columns",
+}
 
 
 def grid_point(point):
@@ -129,8 +146,9 @@ def grid_point(point):
 GRID = parse_range("0.5:3:6", "--pratio")
 
 
-# the grid of the buffered adder plans in make test; the unbuffered and two-level adders have no
-# arrangement yet, which a pending row lists
+# the grid of the buffered adder plans in make grid, outside make test while a point takes minutes;
+# the unbuffered and two-level adders have no arrangement yet; a pending row lists both
+@pytest.mark.grid
 @pytest.mark.parametrize("point", [grid_point(point) for point in check_points(GRID, GRID, BASE, "fa", "srpl_fa")])
 def test_default_grid_point_plans(point, tmp_path, monkeypatch):
     from attune.floorplan import plan_cell

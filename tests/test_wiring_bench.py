@@ -130,3 +130,18 @@ def test_adder_figure_is_the_wiring_report_total(tmp_path):
     fields = [line.split() for line in EXTRACTED.read_text().splitlines()]
     plain = math.fsum(float(words[3]) for words in fields if words and words[0][0] in "cC")
     assert figure == pytest.approx(plain * 1e15, rel=1e-5)
+
+
+@pytest.mark.extracted
+def test_planner_estimate_within_a_factor_of_two_of_the_extraction():
+    # the plan's wiring estimate from lengths by layer against the capacitors of the extracted adder; the
+    # estimate has no coupling between nets, so it lies under the extraction (16.25 against 24.15 fF at
+    # the make wiring run of 2026-12-24), and twice or half of it falls outside
+    from attune.floorplan import plan_cell
+
+    assert EXTRACTED.is_file(), f"{EXTRACTED}: not built; make wiring runs signoff extract before this test"
+    sizes = tomllib.loads((ROOT / "sizes" / f"{ADDER}.toml").read_text())
+    plan = plan_cell(ADDER, tomllib.loads((ROOT / "template.toml").read_text()), sizes)
+    estimate = math.fsum(plan.report["wiring_fF"].values())
+    extracted = read_netlist(EXTRACTED, ADDER).wiring * 1e15
+    assert 0.5 < estimate / extracted < 1, f"estimate {estimate:.3f} fF against {extracted:.3f} fF extracted"
