@@ -5,7 +5,7 @@ Reviewers worked concrete cases against the plan, in ordinary operation, at
 limits and mode changes, and against the budgets. Findings 1 to 22 came from
 the requirements and the plan alone. Findings 23 to 30 came from two later
 reviews, of the Liberty, slice and sweep steps and then of the lean adder step,
-which also had the cells as built, OpenROAD runs and the sweep's planner. Short
+which also had the cells as built, OpenROAD runs and the sweep's planner. Findings 36 to 40 came from the review of the planner's method. Short
 ngspice decks settled the cases where a number decided. The plan was changed
 for each finding below, and no requirement was eased. The last column names the
 check that covers each finding. Where that check is not built yet, it names the
@@ -572,6 +572,66 @@ on the Liberty of this repair.
      - tests/test_chain.py (1.051 outside, 1.049 within) and
        tests/test_timing.py (a late derate of 1.051 listed as a miss, 1.049
        not). doc/timing.rst lists the misses of the last ``make timing``.
+   * - 36
+     - Widening a cell does not relieve a cut
+     - Eight nets crossed columns 28 to 41 of the 61-column adder of the
+       first planner. A column added at that cut leaves the same eight nets
+       crossing it, so widening ran to the quarter limit and failed.
+     - high
+     - Placement keeps only orders in which no cut is crossed by more nets
+       than it has free lanes, and names the cut where none does. Widening
+       serves links and pins only.
+     - tests/test_planner.py: a cut with one net more than its lanes is
+       refused and one with exactly as many kept, and a placement that no
+       order fits names its cut. The grid of ``make grid`` shows that
+       widening still fails for 15 of 36 points (pending row
+       release1:study:sweep).
+   * - 37
+     - The lanes through a latch half are fewer than counted
+     - At X1 sizes M1.b leaves one Metal1 lane between the VSS and VDD
+       strips, which the gate contacts take; the tracks next to the rails lie
+       under M1.e; each pin's Via1 landing takes Metal2 lanes.
+     - high
+     - Free lanes are counted per cut from the unit's own strips, contacts
+       and gate contacts, the rails' M1.e clearance and the pins' landings,
+       and that count bounds the placement.
+     - tests/test_planner.py (the lanes of a cut, and the cut with one net
+       more than its lanes in both counts). Each pin takes two lanes at its
+       net's leftmost column, not the three of the plan, as the closing note
+       of the planner's issue says.
+   * - 38
+     - Metal1 on neighbouring columns breaks M1.b
+     - Columns stand 0.285 um apart, so Metal1 on two neighbouring columns
+       stands 0.125 um apart against M1.b's 0.18 um.
+     - medium
+     - A taken Metal1 node or via pad blocks its neighbours within the
+       rules, gate contacts beside a Metal1 join shift off their column, and
+       placement ties go to the better pin access.
+     - tests/test_planner.py (the plan keeps its own rules, the audit sees a
+       gap under the spacing, pads of alternating gates on rows of their
+       own) and the drc check of ``signoff run`` on the five core cells. An
+       inverter with its nMOS in two fingers still needs more than a quarter
+       more width, a listed miss in tests/test_build.py.
+   * - 39
+     - The grid test has no budget line
+     - Three topologies of 36 points at 5 s each take 9 core-minutes, and
+       the grid had no line of its own.
+     - medium
+     - The grid test plans only and has its own line of 10 core-minutes; the
+       full grid is drawn and judged in ``make sweep``.
+     - ``make grid`` (tests/test_sweep.py, marker grid), outside ``make
+       test`` because a point takes 1.5 to 4 minutes of one core: with the
+       grid inside it, ``make test`` ran 22 min 58 s of wall time and 133
+       core-minutes on 8 cores on 2026-12-24. Pending row
+       release1:study:sweep.
+   * - 40
+     - The plan quotes an old characterisation time
+     - The plan gave 32.6 core-minutes from the first Liberty, while the
+       behind-driver method was timed at 42.4 with two corners reused.
+     - low
+     - The plan quotes the clean-clone run of commit 3f9c418.
+     - The closing note of each issue gives the stage times of its clean-clone
+       run of .ci/run, the lib stage among them.
 
 Cases of the second review
 --------------------------

@@ -15,6 +15,8 @@ Python 3.12 is needed (klayout-pex requires it), and PDK_ROOT must point at a fo
     make block   # places and routes the four-bit carry-save slice into build/block
     make timing  # times the routed slice in OpenSTA with the path bench and its derates, into build/timing
     make sweep   # sweeps the full adder's default grid of latch ratios into build/sweep (a benchmark, not in CI)
+    make grid    # plans every point of that grid, the grid test outside make test (a benchmark, not in CI)
+    make plan-times  # the CPU time of each core cell's plan, planned afresh (a benchmark, not in CI)
 
 ## Tools
 
@@ -52,7 +54,7 @@ Every pass input is driven through a library output stage, because a pass input 
 
 Each pass input has a rise and a fall capacitance. It is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted by least squares over the five ramps and the mean of the five loads, and taken over the side states as the largest at a late corner and the least at ff. A rising pass input stalls while its latch node is held low and then jumps, and a falling one reaches 50% fast and ends in a long tail, so no capacitance reproduces both the delay and the slew. The fit therefore follows the delay, and each table is indexed by the slew that the driver gives into the fitted capacitance, which is the slew that OpenSTA computes at the pin. Each delay runs from the real pin's 50% point, so a driver's arc and the receiving arc add up to the simulated path at the characterised ramps. At tt 27 C the adder's CI takes 21.2 fF rising and 2.7 fF falling, where the charge that it draws over VDD is 19.9 and 23.4 fF (build/lib/attune_tt_1p20V_27C.pins.json of `make lib`). Each corner checks one point: the driver into the adder's CI (A = 1, B = 0) at the 150 ps ramp against the driver into its fitted capacitances, simulated, and the capacitor grid's interpolation must agree within 3% or 2 ps. The pins.json file beside each Liberty gives every fit, side state and charge.
 
-Every side state is a timing group of its own under its `when`, so that a minimum analysis can take the fastest, and every complement input has arcs of its own, negative unate where its true pin's arc is positive. Internal energy is given on the true pins only, shared evenly among the outputs that switch, less leakage and the charge of rising loads. The Liberty holds the driver's waveform into a 10 fF capacitor at the 150 ps ramp, normalized to its 20% to 80% slew (normalized_driver_waveform), which the ideal sources of that corner follow. signoff/attune.toml gives the typical corner's shape to `signoff` ([models] waveform) at every corner. Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
+Every side state is a timing group of its own under its `when`, so that a minimum analysis can take the fastest, and every complement input has arcs of its own, negative unate where its true pin's arc is positive. Internal energy is given on the true pins only, shared evenly among the outputs that switch, less leakage and the charge of rising loads. The library has one driver waveform, the tt 27 C driver's output into a 10 fF capacitor at the 150 ps ramp, normalized to its 20% to 80% slew. Every Liberty holds it (normalized_driver_waveform), the ideal sources of every corner follow it, and signoff/attune.toml gives the same shape to `signoff` ([models] waveform). Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
 
 `attune verilog core` writes verilog/CELL.v from lib/, with min:typ:max delays from the fast, typical and slow Liberty, the fast and slow corner chosen by the largest arc delay of each library. Each delay is the middle entry of its cell_rise or cell_fall table, the largest of its `when` groups for typ and max and the least for min, complement inputs included. `make` writes the same text into build/verilog from the committed lib/. A run that ngspice does not finish, or an output that does not end within 10% of VDD of its rail, fails with the cell, corner and file named, and no Liberty is written.
 
@@ -80,7 +82,7 @@ The planner (attune/planner.py) turns a topology, its size table and an arrangem
 
 Chains that share a column form a unit. The planner orders and turns the units by the least weighted span of their nets (latch nodes weigh 4, other signal nets 1 and the rails nothing), among the orders in which no column is crossed by more nets than it has free lanes. The free lanes of a column are the five Metal2 rows that a via reaches and the Metal1 rows that the unit's own strips, contacts and rails leave open, less two for each pin counted at its net's first column. A near-full column is costed too, so that routes keep room to cross it. Where the orders and turns number at most 5000, every one is tried, and beyond that 3000 moves of a search with seed 1. A cell that no order fits is an error that names the column, its nets and its lanes.
 
-The n contacts sit on the Metal1 row at 1.26 um, the p contacts reach down to the row at 2.10 um, and the gate contacts stand on the channel row at 1.68 um. Where an n island lies under an empty p band, the gates of two nets that alternate along it take their contacts on the channel row and on the band's rows in turn. An n and a p contact of one net in one column are joined by Metal1 across the channel where the gate contacts beside them can stand 60 nm off their columns, and pads of one net that come that close are bridged. Routing then runs on the rows of the template's Metal1 tracks and on the columns and the Metal2 tracks: Metal1 and Metal2 along the rows, Metal1 up the columns and the tracks, Metal2 up the block's Metal2 tracks only. Each net that spans more than 0.6 um first takes a trunk, the cheapest row free along its extent that each of its terminals can reach, in left-edge order with the latch nodes first. A complementary pair chooses its two trunks together and never on neighbouring rows. Links from each terminal to its net are found by a least-cost search, and each pin takes the crossing of a Metal1 row and a Metal2 track nearest its net, with the via landing and one row pitch of its Metal2 track kept free. Every step of a search is checked against every shape near it by the kit's spacing rules. Routes that clash are taken up and routed again at a rising price, with a history price on the steps where they clashed. A gap that a route leaves against its own net is filled. Where a width still clashes, the planner tries the routes without trunks, without joins, with the pins first and with shuffled nets, and then widens the cell, once in every gap and then in the gaps where room was needed, up to a quarter of its placed width. The plan ends with the minimum area of every piece of metal and a rule check of its own. Each plan carries a report: each net's span, its wiring estimate from the merged shapes by layer (the area and edge capacitance of the kit's Magic extraction rules, gates over Activ left out), the columns and the worst cut.
+The n contacts sit on the Metal1 row at 1.26 um, the p contacts reach down to the row at 2.10 um, and the gate contacts stand on the channel row at 1.68 um. Where an n island lies under an empty p band, the gates of two nets that alternate along it take their contacts on the channel row and on the band's rows in turn. An n and a p contact of one net in one column are joined by Metal1 across the channel where the gate contacts beside them can stand 60 nm off their columns, and pads of one net that come that close are bridged. Routing then runs on the rows of the template's Metal1 tracks and on the columns and the Metal2 tracks: Metal1 and Metal2 along the rows, Metal1 up the columns and the tracks, Metal2 up the block's Metal2 tracks only. Each net that spans more than 0.6 um first takes a trunk, the cheapest row free along its extent that each of its terminals can reach, in left-edge order with the latch nodes first. A complementary pair chooses its two trunks together and never on neighbouring rows. Links from each terminal to its net are found by a least-cost search, and each pin takes a crossing of a Metal2 track with the outer Metal1 rows (0.84 and 2.52 um) nearest its net, with the Metal2 of its via's minimum area along that track kept free to the cell edge. Every step of a search is checked against every shape near it by the kit's spacing rules. Routes that clash are taken up and routed again at a rising price, with a history price on the steps where they clashed. A gap that a route leaves against its own net is filled. Units stand two free columns apart. Where a width still clashes, the planner tries the routes without trunks, without joins, with the pins first and with shuffled nets (ten tries, two at the placed width), and then widens the cell, once in every gap and then in the gaps where room was needed, up to a quarter of its placed width. The plan ends with the minimum area of every piece of metal and a rule check of its own. Each plan carries a report: each net's span, its wiring estimate from the merged shapes by layer (the area and edge capacitance of the kit's Magic extraction rules, gates over Activ left out), the columns and the worst cut.
 
 The plan of a cell is kept in build/plans under a hash of the planner's sources, the template and the size table. Each size table names the writer that draws its cell: PDKMaster with c4m-pdk-ihpsg13g2, or klayout.db with a written reason. A unit test draws every cell with both writers and compares the GDS layer by layer. Without PDKMaster the build stops rather than letting klayout.db stand in for it. The table below is written by `make views`.
 
