@@ -22,18 +22,18 @@ Cells
      - Layout writer
    * - attune_srpl_fa_x1
      - 32
-     - 17.76
-     - 59.67
+     - 23.04
+     - 77.41
      - PDKMaster
    * - attune_srpl_xor2_x1
      - 12
-     - 5.76
-     - 19.35
+     - 7.68
+     - 25.80
      - PDKMaster
    * - attune_srpl_in_x1
      - 8
-     - 4.80
-     - 16.13
+     - 5.28
+     - 17.74
      - PDKMaster
    * - attune_inv_x1
      - 2
@@ -48,8 +48,10 @@ Cells
 
 The kit has no full adder. Two sg13g2_xor2_1 (10 transistors, 14.52 um2 each)
 and one sg13g2_mux2_1 (12 transistors, 18.14 um2) on the kit's 3.78 um row hold
-32 transistors in 47.18 um2, against 59.67 um2 for the dual-rail adder, whose
-four outputs are buffered.
+32 transistors in 47.18 um2, against 77.41 um2 for the dual-rail adder, whose
+four outputs are buffered. The widths and areas are those of the planner by
+weighted span (section Planner by weighted span); the first drawing's adder
+was 59.67 um2.
 
 The adder uses 0.6 um pass nMOS, 0.3/0.3 um latches and 0.5/0.74 um output
 inverters. The 1.0 um pass devices of the buffered adder probe do not fit the
@@ -425,6 +427,115 @@ s, on a loaded machine), so the CI sweep now ends with status error on both
 and runs no cascade. test_default_grid_every_point plans all 36 points with
 ATTUNE_SLOW=1 and stands as a listed miss.
 
+Planner by weighted span
+------------------------
+
+The planner now orders and turns the units of a cell by the least weighted
+span of their nets among the orders whose every cut has lanes for the nets
+that cross it, puts each net's trunk on a row of the template, finds links by
+a negotiated search on the track grid, puts each pin on a crossing of a Metal2
+track with an outer Metal1 row, and keeps two free columns between units. The
+figures below were made on 2026-12-24 on an 8-core machine from the cells of
+this drawing, by ``make wiring`` (doc/wiring.rst), ``make plan-times``,
+``make timing`` (doc/timing.rst) and ``python -m attune.pin_access core``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Area (um2)
+     - Wiring (fF)
+     - tt 27 C delay / energy
+     - ss -40 C delay
+     - Delay share lost to wiring
+     - Plan (s of CPU)
+   * - attune_srpl_fa_x1
+     - 23.04
+     - 77.41
+     - 24.152
+     - 694.9 ps / 165.44 fJ
+     - 1152.1 ps
+     - 51.5%
+     - 93.04
+   * - attune_srpl_xor2_x1
+     - 7.68
+     - 25.80
+     - 5.320
+     - 363.2 ps / 52.07 fJ
+     - 643.0 ps
+     - 38.3%
+     - 2.40
+   * - attune_srpl_in_x1
+     - 5.28
+     - 17.74
+     - 3.601
+     - 277.6 ps
+     - 381.6 ps
+     - 5.2%
+     - 0.13
+
+The inverter planned in 0.21 s and the tap at once. The adder is worse than
+the first planner's drawing on every figure: 24.15 fF of wiring against 18.72
+fF, 694.9 ps and 165.4 fJ against 543.9 ps and 129.6 fJ at tt 27 C, 1152.1 ps
+against 900.9 ps at ss -40 C, and 48 sites (77.41 um2) against 37 (59.67 um2).
+The wiring costs it 51.5% of its delay, against 38.6%, and the largest
+coupling between complementary nodes is H to H_N at 1.996 fF, against 0.464
+fF (CI to CI_N). The layout target rows fa_delay_tt, fa_delay_ss_m40,
+fa_energy_tt, fa_wiring and fa_area stay in signoff/pending with these
+figures. The sign-off reads fa_area as the bounding box of every shape (93.73
+um2); the boundary is 77.41 um2. The adder planned on its eighth try at 79
+columns, after widening, and the two free columns between units and the
+widening account for part of its 11 extra sites; no drawing that removes them
+was measured.
+
+The plan's own wiring estimate, the sum of each net's estimate in the plan
+report, is 16.25 fF for the adder against 24.15 fF extracted, a ratio of 0.67.
+tests/test_wiring_bench.py holds it between 0.5 and 1 against the extraction
+(marker extracted, run by ``make wiring``), so that a factor of 2 in either
+direction fails. The estimate counts only the area and edge capacitance of
+each net's metal to the substrate, and no coupling between wires; how much of
+the difference that coupling makes was not measured.
+
+The pin-access test found an access point for 42 of 42 pins, placed R0 and
+MX, and none of them off the track crossings (10 were off them in the first
+planner's drawing).
+
+``make block`` on these cells placed and routed the slice with no router
+violation: die 46.94 um x 46.94 um, core 38.40 um x 33.60 um, 29 logic cells of
+682.2 um2 at 52.9% of the core, 377 taps, 635 um of signal wire, 46 s of
+detailed routing and 48 s for the whole flow on one thread. ``make timing``
+found the worst path from neg to carry[1] at every corner; at ss -40 C it took
+1419.9 ps in OpenSTA and 1659.5 ps in the path bench. The adder's late derate
+rose from 1.287 to 1.352 (sf -40 C, fa1 at 571.2 ps in OpenSTA against 772.3
+ps in the bench) and the XOR2's fell from 1.405 to 1.241; both stay listed
+misses above 1.05.
+
+Of the 36 points of the adder's default grid, ``make grid`` planned 21 and 15
+failed after widening to a quarter of their width: pratio 1.5 to 2.5 with
+nratio 0.5 to 1.5 needed room for H at column 60 of 84, pratio 3.0 with nratio
+0.5 to 1.5 for H at column 35 of 86, and pratio 3.0 with nratio 2.0 to 3.0 for
+H_N at column 28 of 91. tests/test_sweep.py lists the 15 as misses. A point
+takes 1.5 to 4 minutes of one core, not the 5 s that the plan asked, so the
+grid runs in ``make grid``, outside ``make test``: with it inside, ``make
+test`` took 22 min 58 s of wall time and 133 core-minutes. The adder with its
+inverter's nMOS in two fingers still needs more than a quarter more width and
+is a listed miss in tests/test_build.py.
+
+Two repairs came with this drawing. Every corner's Liberty had recorded and
+followed its own driver waveform, while signoff/attune.toml gives one shape
+to ``signoff``; the library now has one driver waveform, the tt 27 C driver's,
+which the ideal sources of every corner follow and every Liberty records
+(``make lib``, 7 min 23 s of wall time and 39.7 core-minutes). The chain
+bench at ss 125 C found an operating point in which the input cell's outputs
+sat at 0.38 and 0.21 V, held by the pass inputs of the adders that they feed,
+so the first sum never crossed. A single adder started wrong at ss 125 C
+recovers both under uic and under a nodeset, so that point was a metastable
+solution of the operating point and not a stuck state of the cell. The path
+bench now sets every net at its logic level before the start edge with
+.nodeset lines, and ``python -m attune.chain`` ran every corner afterwards
+(doc/chain.rst).
+
 Liberty
 -------
 
@@ -602,10 +713,10 @@ from S_N and CO_N. The rows are of attune_site with the tracks of
 template.toml, attune_tap stands at each row end and at most 30 um apart (LU.a
 allows 20 um from any P+ Activ in NWell to a tie) and fills every gap, and the
 Metal1 rails reach a Metal4 and Metal5 ring at their ends, so that no supply
-via lands on a cell. Signals route on Metal2 to Metal5. The run on the
-committed cells gave the figures below, and ``signoff run`` passed routed on
-its GDS: the block uses every row cell as drawn, and its DRC and LVS are clean
-(296 devices).
+via lands on a cell. Signals route on Metal2 to Metal5. The run of
+2026-12-24 on the cells of the planner by weighted span gave the figures
+below; the ``signoff run`` of that day judged routed on its GDS (section
+Planner by weighted span).
 
 .. list-table::
    :header-rows: 1
@@ -613,21 +724,25 @@ its GDS: the block uses every row cell as drawn, and its DRC and LVS are clean
    * - Figure
      - Value
    * - Die
-     - 43.41 um x 43.41 um
+     - 46.94 um x 46.94 um
    * - Core
-     - 35.04 um x 30.24 um, 9 rows
+     - 38.40 um x 33.60 um, 10 rows
    * - Logic cells
-     - 29 (13 input cells, 4 XOR2, 4 adders, 8 inverters), 564.5 um2
+     - 29 (13 input cells, 4 XOR2, 4 adders, 8 inverters), 682.2 um2
    * - Utilisation, logic over core
-     - 53.3%
+     - 52.9%
    * - attune_tap
-     - 307
+     - 377
    * - Signal wire
-     - 621 um
+     - 635 um
    * - Router violations
      - 0
    * - OpenROAD, whole flow
-     - 9 s of wall time and of CPU on one thread
+     - 48 s of wall time and of CPU on one thread, 46 s of it in the
+       detailed router
+
+The first drawing's slice was 43.41 um square with 564.5 um2 of logic cells,
+307 taps and 621 um of wire, and its flow took 9 s.
 
 .. image:: csa4.png
    :width: 500

@@ -57,14 +57,14 @@ def wiring_limit():
 
 
 # the committed wiring table against the bound of the spec row fa_wiring, which its bench checks in sign-off
-@pytest.mark.xfail(strict=True, reason="listed miss: the adder's wiring is 18.72 fF against 9.18 fF")
+@pytest.mark.xfail(strict=True, reason="listed miss: the adder's wiring is 24.15 fF against 9.18 fF")
 def test_adder_wiring_within_target():
     assert committed_wiring(ADDER) <= wiring_limit()
 
 
 def test_committed_wiring_reads_the_adder_row():
     # the wiring column of the planner's drawing, not its area or its per-device figure
-    assert committed_wiring(ADDER) == 18.724
+    assert committed_wiring(ADDER) == 24.152
 
 
 def test_committed_wiring_without_the_cell_fails(tmp_path):

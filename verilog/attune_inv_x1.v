@@ -8,7 +8,7 @@ module attune_inv_x1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.05449:0.077738:0.11731, 0.051147:0.070154:0.1096);
+        (A => Y) = (0.055718:0.077738:0.11241, 0.052348:0.070154:0.10466);
     endspecify
 endmodule
 `endcelldefine

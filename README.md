@@ -74,7 +74,7 @@ Every side state is a timing group of its own under its `when`, so that a minimu
 
 ## Template
 
-Rows are 3.36 um high, eight Metal1 tracks of 0.42 um, on the site attune_site of 0.48 um (lef/attune_site.lef). VDD and VSS are Metal1 rails of 0.31 um centred on the top and bottom edges. The NWell and pSD lower edges lie at 1.74 um in every cell, so the nMOS band is the taller one. Logic cells hold no ties, and attune_tap fills any gap of a row. The routing tracks are kept in template.toml [tracks]. The pin-access test reads them, and `python -m attune.tracks tcl` writes them as make_tracks commands for the block flow, which is not built yet. `python -m attune.pin_access core` runs OpenROAD's pin access on every cell placed unflipped (R0) and flipped (MX), fails on any pin without an access point, and lists as off-grid the pins whose access points all lie off the track crossings.
+Rows are 3.36 um high, eight Metal1 tracks of 0.42 um, on the site attune_site of 0.48 um (lef/attune_site.lef). VDD and VSS are Metal1 rails of 0.31 um centred on the top and bottom edges. The NWell and pSD lower edges lie at 1.74 um in every cell, so the nMOS band is the taller one. Logic cells hold no ties, and attune_tap fills any gap of a row. The routing tracks are kept in template.toml [tracks]. The pin-access test reads them, and `python -m attune.tracks tcl` writes them as make_tracks commands for the block flow of `make block` (build/block/tracks.tcl). `python -m attune.pin_access core` runs OpenROAD's pin access on every cell placed unflipped (R0) and flipped (MX), fails on any pin without an access point, and lists as off-grid the pins whose access points all lie off the track crossings.
 
 ## Layout writers
 
