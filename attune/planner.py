@@ -604,9 +604,13 @@ class Shape:
 
 def gap(a, b):
     """Squared distance of two rectangles, 0 where they touch or overlap."""
-    dx = max(0, a.x0 - b.x1, b.x0 - a.x1)
-    dy = max(0, a.y0 - b.y1, b.y0 - a.y1)
-    return dx * dx + dy * dy
+    dx = a.x0 - b.x1
+    if b.x0 - a.x1 > dx:
+        dx = b.x0 - a.x1
+    dy = a.y0 - b.y1
+    if b.y0 - a.y1 > dy:
+        dy = b.y0 - a.y1
+    return (dx * dx if dx > 0 else 0) + (dy * dy if dy > 0 else 0)
 
 
 def rect(layer, x, y, half_x, half_y, net="", drawn=True):
@@ -614,7 +618,7 @@ def rect(layer, x, y, half_x, half_y, net="", drawn=True):
 
 
 def spacing(layer, a, b):
-    if layer == "Metal1" and max(min(a.x1 - a.x0, a.y1 - a.y0), min(b.x1 - b.x0, b.y1 - b.y0)) > M1_WIDE:
+    if layer == "Metal1" and (a.x1 - a.x0 > M1_WIDE and a.y1 - a.y0 > M1_WIDE or b.x1 - b.x0 > M1_WIDE and b.y1 - b.y0 > M1_WIDE):
         return M1_WIDE_SPACE
     return SPACE[layer]
 
@@ -718,7 +722,13 @@ def covered(box, shapes):
 
 
 def count(table, key, sign):
-    table[key] = table.get(key, 0) + sign
+    """Add sign to a net's count; a count that falls to 0 leaves the table, so that its length is
+    the number of nets with a count."""
+    value = table.get(key, 0) + sign
+    if value:
+        table[key] = value
+    else:
+        del table[key]
 
 
 class LinkError(Exception):
@@ -739,15 +749,28 @@ class Router:
             self.partner[first] = second
             self.partner[second] = first
         self.registry = {}
-        self.related = {}
-        self.index = Index()
         self.placed = Index()
         self.owner = {}
         self.routes = {}
         self.fills = {}
         self.history = {}
         self.present = PRESENT
-        self.build_grid()
+
+        # the grid, its options' shapes and their relations depend only on the width and the
+        # gate pads, so the tries of one cell at one width share them; each router keeps its
+        # own occupancy of the options
+        grids = geometry.__dict__.setdefault("grids", {})
+        key = (width, frozenset(self.pads))
+        if key not in grids:
+            self.related = {}
+            self.index = Index()
+            self.build_grid()
+            grids[key] = (self.columns, self.tracks, self.xs, self.rows, self.node_of, self.node_info, self.adjacent,
+                          self.items, [(entry["item"], entry["shapes"], entry["bad"]) for entry in self.options], self.index, self.related)
+        (self.columns, self.tracks, self.xs, self.rows, self.node_of, self.node_info, self.adjacent,
+         self.items, shapes, self.index, self.related) = grids[key]
+        self.options = [{"item": item, "shapes": option_shapes, "fixed": 0, "routed": {}, "cuts": {}, "close": {}, "bad": bad}
+                        for item, option_shapes, bad in shapes]
 
     # grid
 
@@ -890,7 +913,11 @@ class Router:
         for kind in ("routed", "cuts") + (("close",) if net in self.partner else ()):
             for other in relations[kind]:
                 table = options[other][kind]
-                table[net] = table.get(net, 0) + sign
+                value = table.get(net, 0) + sign
+                if value:
+                    table[net] = value
+                else:
+                    del table[net]
 
     def commit_shape(self, shape, fixed=False, sign=1):
         """Record a shape of a net (or of none) against every option near it; sign -1 takes a
@@ -952,9 +979,9 @@ class Router:
             entry = self.options[option]
             if entry["bad"] or entry["fixed"] & ~bit or entry["cuts"].get(net):
                 continue
-            clashes = sum(1 for other, number in entry["routed"].items() if number and other != net)
-            clashes += sum(1 for other, number in entry["cuts"].items() if number and other != net)
-            clashes += sum(1 for other in owners if other != net)
+            # the tables hold only nets with a count, and the net's own cuts were refused above
+            routed = entry["routed"]
+            clashes = len(routed) - (net in routed) + len(entry["cuts"]) + len(owners) - (net in owners)
             if strict and clashes:
                 continue
             price = clashes * self.present + self.history.get(item, 0.0)
@@ -966,9 +993,8 @@ class Router:
 
     def clashes(self, item, option, net):
         entry = self.options[option]
-        found = {other for other, number in entry["routed"].items() if number and other != net}
-        found |= {other for other, number in entry["cuts"].items() if number and other != net}
-        found |= {other for other in self.owner.get(item, {}) if other != net}
+        found = set(entry["routed"]) | set(entry["cuts"]) | set(self.owner.get(item, {}))
+        found.discard(net)
         return found
 
     def price(self, option, net):
@@ -1007,6 +1033,7 @@ class Router:
         cost = {}
         back = {}
         heap = []
+        steps = {}
         counter = itertools.count()
         for node in sources:
             state = (node, 0)
@@ -1037,16 +1064,22 @@ class Router:
             for after, item in self.adjacent[node]:
                 if item in banned:
                     continue
-                owners = self.owner.get(item, {})
-                if net in owners:
-                    option = owners[net]
-                    step = 0.0
+                # nothing is taken during a search, so each step is priced once
+                if item in steps:
+                    found = steps[item]
                 else:
-                    found = self.usable(item, net)
-                    if found is None:
-                        continue
-                    option, penalty = found
-                    step = self.items[item][3] + penalty + self.price(option, net)
+                    owners = self.owner.get(item, {})
+                    if net in owners:
+                        found = (owners[net], 0.0)
+                    else:
+                        found = self.usable(item, net)
+                        if found is not None:
+                            option, penalty = found
+                            found = (option, self.items[item][3] + penalty + self.price(option, net))
+                    steps[item] = found
+                if found is None:
+                    continue
+                option, step = found
                 kind = self.items[item][4]
                 if kind and direction and kind != direction:
                     step += BEND_COST

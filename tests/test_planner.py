@@ -352,3 +352,52 @@ def test_cached_plan_is_reused_and_a_garbled_one_replanned(tmp_path, monkeypatch
     table["devices"]["n"]["width"] = 0.6
     floorplan.plan_cell("attune_inv_x1", template(), table)
     assert len(list(tmp_path.glob("attune_inv_x1.*.json"))) == 2
+
+
+# router
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gap_of_two_rectangles(order):
+    apart = [planner.Shape("Metal1", 0, 0, 100, 100), planner.Shape("Metal1", 130, 140, 200, 200)]
+    touching = [planner.Shape("Metal1", 0, 0, 100, 100), planner.Shape("Metal1", 100, 50, 200, 80)]
+    beside = [planner.Shape("Metal1", 0, 0, 100, 100), planner.Shape("Metal1", 150, 20, 200, 80)]
+    if order:
+        apart, touching, beside = apart[::-1], touching[::-1], beside[::-1]
+    assert planner.gap(*apart) == 30 * 30 + 40 * 40
+    assert planner.gap(*touching) == 0
+    assert planner.gap(*beside) == 50 * 50
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_wide_metal1_takes_the_wide_spacing_from_either_side(order):
+    wide = planner.M1_WIDE + 10
+    pair = [planner.Shape("Metal1", 0, 0, wide, wide), planner.Shape("Metal1", 0, 0, wide, 160)]
+    assert planner.spacing("Metal1", *(pair if order else pair[::-1])) == planner.M1_WIDE_SPACE
+    assert planner.spacing("Metal1", pair[1], pair[1]) == planner.SPACE["Metal1"]
+    edge = planner.Shape("Metal1", 0, 0, planner.M1_WIDE, planner.M1_WIDE)
+    assert planner.spacing("Metal1", edge, pair[1]) == planner.SPACE["Metal1"]
+    assert planner.spacing("Metal2", *pair) == planner.SPACE["Metal2"]
+
+
+def test_tries_at_one_width_share_the_grid_but_not_its_occupancy():
+    chosen = planned("attune_srpl_xor2_x1")
+    old = chosen.router
+    new = planner.Router(old.cell, old.geometry, old.width, old.nets, chosen.arrangement.complements, old.pads)
+    assert new.items is old.items and new.related is old.related
+    assert any(entry["routed"] for entry in old.options)
+    assert not any(entry["routed"] or entry["cuts"] or entry["close"] or entry["fixed"] for entry in new.options)
+    wider = planner.Router(old.cell, old.geometry, old.width + 480, old.nets, chosen.arrangement.complements, old.pads)
+    assert wider.items is not old.items
+
+
+def test_occupancy_counts_return_to_nothing_when_a_step_is_released():
+    chosen = planned("attune_srpl_xor2_x1")
+    router = chosen.router
+    assert all(value for entry in router.options for kind in ("routed", "cuts", "close") for value in entry[kind].values())
+    before = [{kind: dict(entry[kind]) for kind in ("routed", "cuts", "close")} for entry in router.options]
+    item = next(item for item in range(len(router.items)) if item not in router.owner and router.usable(item, "L") is not None)
+    option, _ = router.usable(item, "L")
+    router.take(item, option, "L")
+    assert any(entry["routed"].get("L", 0) != before[number]["routed"].get("L", 0) for number, entry in enumerate(router.options))
+    router.release(item, "L")
+    assert [{kind: entry[kind] for kind in ("routed", "cuts", "close")} for entry in router.options] == before
