@@ -418,14 +418,9 @@ run with three workers planned p050_n050 and p050_n250 (the latter in 17
 minutes, its latch nMOS in two fingers, 47 sites) and found no route for
 p050_n100 (CL) and p050_n150 (H) after twelve orders of the nets, taking 7 and
 16 minutes. The rest of the grid was not planned in the time of this change,
-and ``make sweep`` was not run. These runs tried twelve orders of the nets.
-The planner now stops after four, the count that the X1 adder needs, so that a
-point without a route ends in about a third of that time. The two points of
-the CI sweep are planned at once on two cores, and with four orders neither
-found a route in ``make sweep-ci`` (p100_n050 after 425 s, p100_n100 after 211
-s, on a loaded machine), so the CI sweep now ends with status error on both
-and runs no cascade. test_default_grid_every_point plans all 36 points with
-ATTUNE_SLOW=1 and stands as a listed miss.
+and ``make sweep`` was not run. These runs were made with the first planner, which tried twelve orders of the
+nets, and were not repeated on it after it stopped at four. The planner by
+weighted span replaced it, and its grid figures are in the next section.
 
 Planner by weighted span
 ------------------------
@@ -457,7 +452,7 @@ this drawing, by ``make wiring`` (doc/wiring.rst), ``make plan-times``,
      - 694.9 ps / 165.44 fJ
      - 1152.1 ps
      - 51.5%
-     - 93.04
+     - 57.75
    * - attune_srpl_xor2_x1
      - 7.68
      - 25.80
@@ -465,7 +460,7 @@ this drawing, by ``make wiring`` (doc/wiring.rst), ``make plan-times``,
      - 363.2 ps / 52.07 fJ
      - 643.0 ps
      - 38.3%
-     - 2.40
+     - 1.38
    * - attune_srpl_in_x1
      - 5.28
      - 17.74
@@ -473,9 +468,15 @@ this drawing, by ``make wiring`` (doc/wiring.rst), ``make plan-times``,
      - 277.6 ps
      - 381.6 ps
      - 5.2%
-     - 0.13
+     - 0.54
 
-The inverter planned in 0.21 s and the tap at once. The adder is worse than
+The plan times are those of ``make plan-times`` after the router was made
+faster (tries at one width share the grid, and a search prices each step
+once). Before that change the adder took 93.04 s, the XOR2 2.40 s and the input
+cell 0.13 s, and the plans of the four logic cells are the same JSON before
+and after it. Both runs shared the machine with other work, so the figures
+move by some tens of percent between runs. The inverter planned in 0.18 s and
+the tap at once. The adder is worse than
 the first planner's drawing on every figure: 24.15 fF of wiring against 18.72
 fF, 694.9 ps and 165.4 fJ against 543.9 ps and 129.6 fJ at tt 27 C, 1152.1 ps
 against 900.9 ps at ss -40 C, and 48 sites (77.41 um2) against 37 (59.67 um2).
@@ -512,15 +513,29 @@ ps in the bench) and the XOR2's fell from 1.405 to 1.241; both stay listed
 misses above 1.05.
 
 Of the 36 points of the adder's default grid, ``make grid`` planned 21 and 15
-failed after widening to a quarter of their width: pratio 1.5 to 2.5 with
+failed after widening to a quarter of their width, both before and after the
+faster router: pratio 1.5 to 2.5 with
 nratio 0.5 to 1.5 needed room for H at column 60 of 84, pratio 3.0 with nratio
 0.5 to 1.5 for H at column 35 of 86, and pratio 3.0 with nratio 2.0 to 3.0 for
-H_N at column 28 of 91. tests/test_sweep.py lists the 15 as misses. A point
-takes 1.5 to 4 minutes of one core, not the 5 s that the plan asked, so the
-grid runs in ``make grid``, outside ``make test``: with it inside, ``make
-test`` took 22 min 58 s of wall time and 133 core-minutes. The adder with its
-inverter's nMOS in two fingers still needs more than a quarter more width and
-is a listed miss in tests/test_build.py.
+H_N at column 28 of 91. tests/test_sweep.py lists the 15 as misses. With
+the faster router, ``make grid JOBS=6`` took 18 min 57 s of wall time and 94
+core-minutes, and a point took 65 to 254 s on a machine that ran nine
+processes on eight cores, against the 5 s of one core that the plan asked.
+The grid therefore runs in ``make grid``, outside ``make test``. With it
+inside, ``make test`` had taken 22 min 58 s of wall time and 133 core-minutes.
+The inverter with its nMOS in two fingers still needs more than a quarter more
+width, a listed miss in tests/test_build.py. The adder at twice its X1
+widths, every device in two fingers, no longer plans either: it widened past
+a quarter of its 133 columns, room first needed for CL_N at column 51, after
+9 min 26 s (a script of this change that plans it and would run ``signoff run
+--only drc,lvs,pex`` on it). tests/test_sweep.py holds it as a listed miss
+under ``make grid``.
+
+The CI sweep of the clean-clone run of .ci/run on 2026-12-24 planned both of
+its points in 104 s each on this planner and gave 9 ok and 9 noflip rows.
+Pratio 1.0 with nratio 0.5 flipped at every process and temperature, with
+846.3 ps and 213.63 fJ at tt 27 C and 1235.0 ps at ss -40 C, in 77.41 um2.
+Pratio 1.0 with nratio 1.0 did not flip anywhere.
 
 Two repairs came with this drawing. Every corner's Liberty had recorded and
 followed its own driver waveform, while signoff/attune.toml gives one shape

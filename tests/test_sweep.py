@@ -159,6 +159,20 @@ def test_default_grid_point_plans(point, tmp_path, monkeypatch):
     assert plan.pins and plan.width > 0
 
 
+# measured on 2026-12-24: widening past a quarter of 133 columns, room first needed for CL_N at column 51
+@pytest.mark.grid
+@pytest.mark.xfail(strict=True, raises=PlanError,
+                   reason="listed miss: the adder at twice its X1 widths, every device in two fingers, does not plan")
+def test_adder_at_twice_its_widths_plans(tmp_path, monkeypatch):
+    from attune.floorplan import plan_cell
+    from attune.tables import load_template
+
+    monkeypatch.setenv("ATTUNE_PLANS", str(tmp_path))
+    sizes = {**BASE, "devices": {key: {"width": round(size["width"] * 2, 3), "fingers": 2} for key, size in BASE["devices"].items()}}
+    plan = plan_cell("attune_srpl_fa_x2", load_template(ROOT / "template.toml"), sizes)
+    assert plan.pins and plan.width > 0
+
+
 def test_result_kept_for_the_same_inputs(tmp_path):
     # a run whose result exists for the same deck, netlist and kit init is not run again; another deck is
     run = sweep.Run("p", "tt", 27, 1.2, 20, tmp_path, "deck", tmp_path / "p.spice", "abc")
