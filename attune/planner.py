@@ -203,7 +203,9 @@ def finger_widths(name, kind, width, fingers, limit):
 
 
 def expand(chain, band, devices, sizes, limit):
-    """Contact nets and fingers of one chain; an even finger count inside a chain breaks it."""
+    """Contact nets and fingers of one chain. An even finger count ends on the net that it starts
+    with: at the start of an island it turns round so that the chain goes on, and further in it
+    turns back onto the contact before it, where the next device starts another island."""
     islands = [[]]
     previous = chain[0]
     if previous not in {net for device in devices.values() for net in (device.drain, device.source)}:
@@ -221,12 +223,11 @@ def expand(chain, band, devices, sizes, limit):
         width, fingers = sizes[name]
         each = finger_widths(name, device.kind, width, fingers, limit)
         island = islands[-1]
+        if island and island[-1] != previous:
+            islands.append([])
+            island = islands[-1]
         start = previous
-        if fingers % 2 == 0:
-            # an even count ends on the net it starts with, so the chain turns round or breaks
-            if island:
-                islands.append([])
-                island = islands[-1]
+        if fingers % 2 == 0 and not island:
             start = after
         if not island:
             island.append(start)
@@ -235,8 +236,6 @@ def expand(chain, band, devices, sizes, limit):
         for index in range(fingers):
             island.append(Finger(name, device.kind, device.gate, 0, each))
             island.append(nets[(index + 1) % 2])
-        if island[-1] != after:
-            raise PlanError(f"{band} chain: {name} ends on {island[-1]}, not {after}")
         previous = after
     return islands
 
@@ -283,17 +282,15 @@ class Unit:
         return found
 
 
-def locate(islands, item):
-    for index, island in enumerate(islands):
-        for offset, entry in enumerate(island):
-            if (isinstance(entry, Finger) and entry.device == item) or entry == item:
-                return index, offset
-    return None
+def spots(islands, item):
+    """(island, offset) of each finger of a device, or of each contact of a net, from the left."""
+    return [(index, offset) for index, island in enumerate(islands) for offset, entry in enumerate(island)
+            if (isinstance(entry, Finger) and entry.device == item) or entry == item]
 
 
 def align(bands, pairs):
-    """Island starts per band with a free column between islands, the pairs in line; None if
-    the pairs cannot all stand in line."""
+    """Island starts per band with a free column between islands, each pair of n and p spots in
+    line; None if the pairs cannot all stand in line."""
     starts = {band: [0] * len(islands) for band, islands in bands.items()}
 
     def pack(band):
@@ -307,9 +304,7 @@ def align(bands, pairs):
         pack("n")
         pack("p")
         moved = False
-        for n_item, p_item in pairs:
-            n_index, n_offset = locate(bands["n"], n_item)
-            p_index, p_offset = locate(bands["p"], p_item)
+        for (n_index, n_offset), (p_index, p_offset) in pairs:
             n_column = starts["n"][n_index] + n_offset
             p_column = starts["p"][p_index] + p_offset
             if n_column < p_column:
@@ -334,6 +329,25 @@ def gate_clash(gates):
         if column + 1 in by_column:
             return column, column + 1
     return None
+
+
+def lay(bands, starts, shift):
+    """Items by band and column, and island spans, of islands at their starts, the p band
+    shifted right."""
+    items = {"n": {}, "p": {}}
+    islands = {"n": [], "p": []}
+    for band, band_islands in bands.items():
+        for index, island in enumerate(band_islands):
+            begin = starts[band][index] + (shift if band == "p" else 0)
+            for offset, entry in enumerate(island):
+                items[band][begin + offset] = entry
+            islands[band].append((begin, begin + len(island) - 1, island[0], island[-1]))
+    return items, islands
+
+
+def gates_of(items):
+    return {(band, column): entry.gate for band, columns in items.items()
+            for column, entry in columns.items() if isinstance(entry, Finger)}
 
 
 def build_units(cell, arrangement, devices, sizes, geometry):
@@ -365,7 +379,7 @@ def build_units(cell, arrangement, devices, sizes, geometry):
 
     def chain_of(band, item):
         for position, (chain_band, _, islands) in enumerate(chains):
-            if chain_band == band and locate(islands, item) is not None:
+            if chain_band == band and spots(islands, item):
                 return position
         raise PlanError(f"{cell}: shared item {item} is not in the {band} band")
 
@@ -384,28 +398,26 @@ def build_units(cell, arrangement, devices, sizes, geometry):
             member_bands[band].extend(islands)
         pairs = [(n, p) for n, p in arrangement.shared
                  if chain_of("n", n) in members and chain_of("p", p) in members]
-        # a pair that fingers push out of line with the pairs before it is dropped; its two
-        # gates then each take a contact and the router joins them
+        # a pair of fingered devices stands in line on the first two fingers that leave no gates
+        # clashing, else on the first two that line up; a pair that fingers push out of line with
+        # the pairs before it is dropped, and its two gates then each take a contact and the
+        # router joins them
         kept = []
-        for pair in pairs:
-            if align(member_bands, kept + [pair]) is not None:
-                kept.append(pair)
+        for n_item, p_item in pairs:
+            lined = [(n_spot, p_spot) for n_spot in spots(member_bands["n"], n_item)
+                     for p_spot in spots(member_bands["p"], p_item)
+                     if align(member_bands, kept + [(n_spot, p_spot)]) is not None]
+            clear = [option for option in lined
+                     if gate_clash(gates_of(lay(member_bands, align(member_bands, kept + [option]), 0)[0])) is None]
+            if lined:
+                kept.append((clear or lined)[0])
         # gates of two nets on one column or side by side cannot both take a contact, so where
         # the aligned bands put them there, the p islands move right until none do and the pairs
         # that this breaks are joined by routes
         loose = align(member_bands, [])
         for starts, shift in [(align(member_bands, kept), 0)] + [(loose, shift) for shift in range(8)]:
-            items = {"n": {}, "p": {}}
-            islands = {"n": [], "p": []}
-            for band, band_islands in member_bands.items():
-                for index, island in enumerate(band_islands):
-                    begin = starts[band][index] + (shift if band == "p" else 0)
-                    for offset, entry in enumerate(island):
-                        items[band][begin + offset] = entry
-                    islands[band].append((begin, begin + len(island) - 1, island[0], island[-1]))
-            gates = {(band, column): entry.gate for band, columns in items.items()
-                     for column, entry in columns.items() if isinstance(entry, Finger)}
-            if gate_clash(gates) is None:
+            items, islands = lay(member_bands, starts, shift)
+            if gate_clash(gates_of(items)) is None:
                 break
         else:
             raise PlanError(f"{cell}: the gates of unit {number} clash in every offset of its bands")

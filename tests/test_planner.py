@@ -98,12 +98,34 @@ def test_even_fingers_turn_round_at_the_chain_start():
     assert nets == ["VSS", "Y", "VSS"]
 
 
-def test_even_fingers_inside_a_chain_break_it():
+def contacts(islands):
+    return [[entry for entry in island if not isinstance(entry, Finger)] for island in islands]
+
+
+def test_even_fingers_inside_a_chain_turn_back():
     topology = TOPOLOGIES["srpl_xor2"]()
     devices = {device.name: device for device in topology.devices}
     table = {name: (0.3, 1) for name in devices} | {"latch_n_L": (1.2, 2)}
     islands = expand(["Y", "buffer_n_Y", "VSS", "latch_n_L", "L"], "n", devices, table, 0.95)
-    assert [[entry for entry in island if not isinstance(entry, Finger)] for island in islands] == [["Y", "VSS"], ["L", "VSS", "L"]]
+    assert contacts(islands) == [["Y", "VSS", "L", "VSS"]]
+    # a device after the turn starts another island
+    table = {name: (0.3, 1) for name in devices} | {"pass_L_N_0": (1.2, 2)}
+    islands = expand(["L", "pass_L_1", "A_N", "pass_L_N_0", "L_N", "pass_L_N_1", "A"], "n", devices, table, 0.95)
+    assert contacts(islands) == [["L", "A_N", "L_N", "A_N"], ["L_N", "A"]]
+
+
+def test_fingered_latch_keeps_its_gates_in_line():
+    # the latch pMOS of the adder's A ^ B latch in two fingers each: one island of nine columns,
+    # each nMOS under a finger of its pMOS, and the nodes' contacts over each other
+    topology = TOPOLOGIES["srpl_fa"]()
+    devices = {device.name: device for device in topology.devices if device.name.endswith(("_H", "_H_N")) and "latch" in device.name}
+    table = {"latch_n_H": (0.3, 1), "latch_n_H_N": (0.3, 1), "latch_p_H": (0.9, 2), "latch_p_H_N": (0.9, 2)}
+    latch = Arrangement(n=[["H", "latch_n_H", "VSS", "latch_n_H_N", "H_N"]], p=[["H", "latch_p_H", "VDD", "latch_p_H_N", "H_N"]],
+                        shared=[("latch_n_H", "latch_p_H"), ("latch_n_H_N", "latch_p_H_N")])
+    [unit] = planner.build_units("latch", latch, devices, table, Geometry(template()))
+    assert unit.width == 9
+    assert unit.gates() == {("p", 1): "H_N", ("p", 3): "H_N", ("n", 3): "H_N", ("p", 5): "H", ("n", 5): "H", ("p", 7): "H"}
+    assert unit.items["n"][2] == unit.items["p"][2] == "H" and unit.items["n"][6] == unit.items["p"][6] == "H_N"
 
 
 def test_fingered_inverter_plans():
