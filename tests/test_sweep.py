@@ -116,23 +116,24 @@ def test_default_grid_fits_the_bands():
 
 
 # points of the buffered adder's default grid that the planner does not plan, each a listed miss;
-# the failures of the make grid run of 2026-12-24, labelled by reading each test's error
+# the failures of the make grid run of 2026-12-24, labelled by reading each test's error, and
+# labelled again from a plan of each point once fingered latches kept their gates in line
 GRID_MISSES = {
-    "attune_srpl_fa_x1_p150_n050": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p150_n100": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p150_n150": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p200_n050": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p200_n100": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p200_n150": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p250_n050": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p250_n100": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p250_n150": "widening past a quarter; room first needed for H at column 60 of 84 columns",
-    "attune_srpl_fa_x1_p300_n050": "widening past a quarter; room first needed for H at column 35 of 86 columns",
-    "attune_srpl_fa_x1_p300_n100": "widening past a quarter; room first needed for H at column 35 of 86 columns",
-    "attune_srpl_fa_x1_p300_n150": "widening past a quarter; room first needed for H at column 35 of 86 columns",
-    "attune_srpl_fa_x1_p300_n200": "widening past a quarter; room first needed for H_N at column 28 of 91 columns",
-    "attune_srpl_fa_x1_p300_n250": "widening past a quarter; room first needed for H_N at column 28 of 91 columns",
-    "attune_srpl_fa_x1_p300_n300": "widening past a quarter; room first needed for H_N at column 28 of 91 columns",
+    "attune_srpl_fa_x1_p150_n050": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p150_n100": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p150_n150": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p200_n050": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p200_n100": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p200_n150": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p250_n050": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p250_n100": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p250_n150": "widening past a quarter; room first needed for CI_N at column 23 of 73 columns",
+    "attune_srpl_fa_x1_p300_n050": "widening past a quarter; room first needed for H at column 58 of 81 columns",
+    "attune_srpl_fa_x1_p300_n100": "widening past a quarter; room first needed for H at column 58 of 81 columns",
+    "attune_srpl_fa_x1_p300_n150": "widening past a quarter; room first needed for H at column 58 of 81 columns",
+    "attune_srpl_fa_x1_p300_n200": "widening past a quarter; room first needed for CI_N at column 45 of 85 columns",
+    "attune_srpl_fa_x1_p300_n250": "widening past a quarter; room first needed for CI_N at column 45 of 85 columns",
+    "attune_srpl_fa_x1_p300_n300": "widening past a quarter; room first needed for CI_N at column 45 of 85 columns",
 }
 
 
