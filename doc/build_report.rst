@@ -512,24 +512,42 @@ rose from 1.287 to 1.352 (sf -40 C, fa1 at 571.2 ps in OpenSTA against 772.3
 ps in the bench) and the XOR2's fell from 1.405 to 1.241; both stay listed
 misses above 1.05.
 
-Of the 36 points of the adder's default grid, ``make grid`` planned 21 and 15
-failed after widening to a quarter of their width, both before and after the
-faster router: pratio 1.5 to 2.5 with
-nratio 0.5 to 1.5 needed room for H at column 60 of 84, pratio 3.0 with nratio
-0.5 to 1.5 for H at column 35 of 86, and pratio 3.0 with nratio 2.0 to 3.0 for
-H_N at column 28 of 91. tests/test_sweep.py lists the 15 as misses. With
-the faster router, ``make grid JOBS=6`` took 18 min 57 s of wall time and 94
-core-minutes, and a point took 65 to 254 s on a machine that ran nine
-processes on eight cores, against the 5 s of one core that the plan asked.
-The grid therefore runs in ``make grid``, outside ``make test``. With it
-inside, ``make test`` had taken 22 min 58 s of wall time and 133 core-minutes.
-The inverter with its nMOS in two fingers still needs more than a quarter more
-width, a listed miss in tests/test_build.py. The adder at twice its X1
-widths, every device in two fingers, no longer plans either: it widened past
-a quarter of its 133 columns, room first needed for CL_N at column 51, after
-9 min 26 s (a script of this change that plans it and would run ``signoff run
---only drc,lvs,pex`` on it). tests/test_sweep.py holds it as a listed miss
-under ``make grid``.
+Of the 36 points of the adder's default grid, ``make grid`` planned 21, and
+15 failed after widening to a quarter of their width. These are the points
+whose latch pMOS takes two fingers (pratio 1.5 to 2.5) or three (pratio 3.0).
+A device with an even finger count inside a chain had broken its chain, and
+a shared n and p pair was lined up on its first finger only. So the fingered
+latch of the A ^ B nodes was 15 columns wide in place of 5, with its gates no
+longer shared. At pratio 1.5 the units took 79 columns against 53 in the X1
+adder, and the placement 84. The planner now turns an even count back
+onto the contact before it and lines a pair up on the first two fingers that
+leave no gates clashing. That latch is 9 columns wide, and the placed widths
+fall from 84 to 73 (pratio 1.5 to 2.5), from 86 to 81 and from 91 to 85
+(pratio 3.0). The same 15 points still widen past a quarter, room first
+needed for CI_N at column 23 of 73 (pratio 1.5 to 2.5), for H at column 58 of
+81 (pratio 3.0, nratio up to 1.5) and for CI_N at column 45 of 85 (pratio 3.0,
+nratio 2.0 to 3.0). Their clashes lie in the pass islands of H between the
+carry pass islands (columns 23 to 45), where CI_N, CL, H and H_N cross a unit
+that has a terminal in every column and meet the landings of the B and B_N
+pins. Widening adds columns only between units, so it adds no lane across
+that unit, and widening only at the gap nearest the clashes was tried and
+dropped (p150_n050 still added 19 columns against the 18 allowed). The plans of the five core
+cells did not change. tests/test_sweep.py lists the 15 as misses.
+
+The last ``make grid`` on 8 workers, with the faster router and the fingered
+latches in line, took 9 min 33 s of wall time and 61 core-minutes. A point
+that plans took 52 to 87 s, and a point that fails 105 to 173 s, against the
+5 s of one core that the plan asked. With the faster router but before the
+fingered latches were lined up, the same target took 18 min 57 s and 94
+core-minutes on 6 workers, on a machine shared with other runs. The grid therefore runs in
+``make grid``, outside ``make test``. With it inside, ``make test`` had taken
+22 min 58 s of wall time and 133 core-minutes. The inverter with its nMOS in
+two fingers still needs more than a quarter more width, a listed miss in
+tests/test_build.py. The adder at twice its X1 widths, every device in two
+fingers, no longer plans either. It failed in 270 s in ``make grid``,
+widening past a quarter of its 108 columns (133 before the fingered latches
+were lined up), room first needed for CI_N at column 53. tests/test_sweep.py
+holds it as a listed miss under ``make grid``.
 
 The CI sweep of the clean-clone run of .ci/run on 2026-12-24 planned both of
 its points in 104 s each on this planner and gave 9 ok and 9 noflip rows.

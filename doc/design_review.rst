@@ -620,7 +620,7 @@ on the Liberty of this repair.
      - The grid test plans only and has its own line of 10 core-minutes; the
        full grid is drawn and judged in ``make sweep``.
      - ``make grid`` (tests/test_sweep.py, marker grid), outside ``make
-       test`` because a point takes 65 to 254 s of one core: with the
+       test`` because a point takes 52 to 173 s of one core: with the
        grid inside it, ``make test`` ran 22 min 58 s of wall time and 133
        core-minutes on 8 cores on 2026-12-24. Pending row
        release1:study:sweep.

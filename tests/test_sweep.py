@@ -160,7 +160,7 @@ def test_default_grid_point_plans(point, tmp_path, monkeypatch):
     assert plan.pins and plan.width > 0
 
 
-# measured on 2026-12-24: widening past a quarter of 133 columns, room first needed for CL_N at column 51
+# planned on 2026-12-24: widening past a quarter of 108 columns, room first needed for CI_N at column 53
 @pytest.mark.grid
 @pytest.mark.xfail(strict=True, raises=PlanError,
                    reason="listed miss: the adder at twice its X1 widths, every device in two fingers, does not plan")

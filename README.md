@@ -78,7 +78,7 @@ Rows are 3.36 um high, eight Metal1 tracks of 0.42 um, on the site attune_site o
 
 ## Layout writers
 
-The planner (attune/planner.py) turns a topology, its size table and an arrangement into a cell plan. The arrangement (attune/floorplan.py) gives only the islands: the diffusion chains of each band, the n and p devices that share a gate column, and the complementary nets. Every position comes from the rule values of attune/rules.py, template.toml and the device widths. Contact and gate columns are 0.285 um apart, the widest finger is 0.95 um in the n band and 0.75 um in the p band, and a device with `fingers = N` is drawn as N gates with source and drain shared in turn. A device too wide for its fingers is an error that names the least finger count that fits.
+The planner (attune/planner.py) turns a topology, its size table and an arrangement into a cell plan. The arrangement (attune/floorplan.py) gives only the islands: the diffusion chains of each band, the n and p devices that share a gate column, and the complementary nets. Every position comes from the rule values of attune/rules.py, template.toml and the device widths. Contact and gate columns are 0.285 um apart, the widest finger is 0.95 um in the n band and 0.75 um in the p band, and a device with `fingers = N` is drawn as N gates with source and drain shared in turn. An even count ends on the net that it starts with, so at the start of an island it turns round and the chain goes on, and further in it turns back onto the contact before it and the next device starts another island. An n and a p device that share a gate column stand in line on the first pair of their fingers that leaves no gates clashing. A device too wide for its fingers is an error that names the least finger count that fits.
 
 Chains that share a column form a unit. The planner orders and turns the units by the least weighted span of their nets (latch nodes weigh 4, other signal nets 1 and the rails nothing), among the orders in which no column is crossed by more nets than it has free lanes. The free lanes of a column are the five Metal2 rows that a via reaches and the Metal1 rows that the unit's own strips, contacts and rails leave open, less two for each pin counted at its net's first column. A near-full column is costed too, so that routes keep room to cross it. Where the orders and turns number at most 5000, every one is tried, and beyond that 3000 moves of a search with seed 1. A cell that no order fits is an error that names the column, its nets and its lanes.
 
