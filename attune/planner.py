@@ -160,6 +160,8 @@ class Geometry:
         self.p_contact = nm(self.p_bottom) + CONT_IN_ACTIV + CONT // 2
         self.track_pitch2 = nm(self.tracks["Metal2"]["pitch"])
         self.track_offset2 = nm(self.tracks["Metal2"]["offset"])
+        # routing grids by width and gate pads, shared by the routers of one cell
+        self.grids = {}
 
     def column(self, index):
         return snap(self.margin + self.pitch * index)
@@ -404,13 +406,14 @@ def build_units(cell, arrangement, devices, sizes, geometry):
         # router joins them
         kept = []
         for n_item, p_item in pairs:
-            lined = [(n_spot, p_spot) for n_spot in spots(member_bands["n"], n_item)
-                     for p_spot in spots(member_bands["p"], p_item)
-                     if align(member_bands, kept + [(n_spot, p_spot)]) is not None]
-            clear = [option for option in lined
-                     if gate_clash(gates_of(lay(member_bands, align(member_bands, kept + [option]), 0)[0])) is None]
+            lined = []
+            for option in itertools.product(spots(member_bands["n"], n_item), spots(member_bands["p"], p_item)):
+                starts = align(member_bands, kept + [option])
+                if starts is not None:
+                    lined.append((option, starts))
+            clear = [option for option, starts in lined if gate_clash(gates_of(lay(member_bands, starts, 0)[0])) is None]
             if lined:
-                kept.append((clear or lined)[0])
+                kept.append((clear or [option for option, _ in lined])[0])
         # gates of two nets on one column or side by side cannot both take a contact, so where
         # the aligned bands put them there, the p islands move right until none do and the pairs
         # that this breaks are joined by routes
@@ -771,7 +774,7 @@ class Router:
         # the grid, its options' shapes and their relations depend only on the width and the
         # gate pads, so the tries of one cell at one width share them; each router keeps its
         # own occupancy of the options
-        grids = geometry.__dict__.setdefault("grids", {})
+        grids = geometry.grids
         key = (width, frozenset(self.pads))
         if key not in grids:
             self.related = {}
@@ -924,12 +927,7 @@ class Router:
         options = self.options
         for kind in ("routed", "cuts") + (("close",) if net in self.partner else ()):
             for other in relations[kind]:
-                table = options[other][kind]
-                value = table.get(net, 0) + sign
-                if value:
-                    table[net] = value
-                else:
-                    del table[net]
+                count(options[other][kind], net, sign)
 
     def commit_shape(self, shape, fixed=False, sign=1):
         """Record a shape of a net (or of none) against every option near it; sign -1 takes a

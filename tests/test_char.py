@@ -624,7 +624,7 @@ OTHER = [[0.0, 0.01], [0.8, 0.2], [1.2, 0.5], [1.7, 0.8], [3.0, 0.99]]
 @pytest.mark.parametrize("typical, own", [(RECORDED, OTHER), (OTHER, RECORDED)])
 def test_every_corner_follows_the_typical_waveform(tmp_path, monkeypatch, typical, own):
     # at ss -40 C the ideal sources follow the waveform of the tt 27 C driver grid, not the corner's own,
-    # whichever of the two is the slower edge
+    # in both orders of two unequal waveforms
     folder = schematic_folder(tmp_path, "attune_inv_x1")
     seen = {}
 
