@@ -245,8 +245,8 @@ it until then.
      - The adder's truth bench driven straight from input cells, met at
        every corner and temperature, and the row in_skew, which holds the
        skew to 1000 ps, half of the 2000 ps up to which no injected skew made
-       the adder's truth bench miss. Over the four corners of the build
-       report it is 260 ps at worst, at ss and 125 C.
+       the adder's truth bench miss. The input cell's datasheet gives the
+       measured skew at each corner.
    * - 19
      - New benches exceed the old budget
      - De Bruijn benches at four corners and three temperatures on extracted
@@ -501,15 +501,13 @@ on the Liberty of this repair.
      - Each pin edge has the capacitance into which the driver reaches the
        pin's 50% point when it reaches it in the real pin, fitted over the
        five ramps. A falling pass input reaches 50% early and ends in a long
-       tail, so its capacitance is small: the adder's CI falls as 2.7 fF
-       and rises as 21.2 fF at tt 27 C, where the charge over VDD is 23.4 and
-       19.9 fF.
+       tail, so its capacitance is small, and the README's Characterisation
+       section gives the adder's CI at tt 27 C.
      - The unit tests of the fit (tests/test_char.py), including a hand
        calculation at one point. At every corner ``attune char`` drives the adder's CI (A = 1,
        B = 0) and its fitted capacitances at the 150 ps ramp and compares the
        capacitor with the grid's interpolation within 3% or 2 ps; the real pin
-       and the capacitor are both in the corner's pins.json (at sf -40 C,
-       96.0 against 96.9 ps falling).
+       and the capacitor are both in the corner's pins.json.
    * - 32
      - A pass-input arc depends on its driver
      - Adder 2's CI to CO took 377 ps behind adder 1 and 275 ps behind an
@@ -632,6 +630,13 @@ on the Liberty of this repair.
      - The plan quotes the clean-clone run of commit 3f9c418.
      - The closing note of each issue gives the stage times of its clean-clone
        run of .ci/run, the lib stage among them.
+   * - 41
+     - Documented figures of an earlier drawing
+     - The input cell's skew and the adder's CI capacitance were quoted from
+       runs made before the cells were redrawn.
+     - low
+     - Figures of the current sign-off run and Liberty.
+     - No check compares the documents with the runs.
 
 Cases of the second review
 --------------------------

@@ -52,7 +52,7 @@ An input that reaches only transistor gates (the inverter's A, and the XOR2's B 
 
 Every pass input is driven through a library output stage, because a pass input is no capacitor. The driver is the extracted attune_inv_x1, whose 0.5/0.74 um devices are those of every output stage of the library, so it is both the weakest drive (taken at the late corners) and the strongest (taken at ff). Its own input is a straight ramp of 40, 80, 150, 270 or 500 ps (20% to 80%), a span around the 110 to 270 ps in which the latch nodes that feed an output stage move. A dual-rail pair is driven by two such stages that switch together, and every other input is held at each of its legal states in turn. Each table has five ramps by five output loads (1, 3, 8, 20 and 50 fF), and one ngspice run holds one instance of the cell and its drivers for every point of a table, with a 2 ps print step and a 4 ps largest step.
 
-Each pass input has a rise and a fall capacitance. It is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted by least squares over the five ramps and the mean of the five loads, and taken over the side states as the largest at a late corner and the least at ff. A rising pass input stalls while its latch node is held low and then jumps, and a falling one reaches 50% fast and ends in a long tail, so no capacitance reproduces both the delay and the slew. The fit therefore follows the delay, and each table is indexed by the slew that the driver gives into the fitted capacitance, which is the slew that OpenSTA computes at the pin. Each delay runs from the real pin's 50% point, so a driver's arc and the receiving arc add up to the simulated path at the characterised ramps. At tt 27 C the adder's CI takes 21.2 fF rising and 2.7 fF falling, where the charge that it draws over VDD is 19.9 and 23.4 fF (build/lib/attune_tt_1p20V_27C.pins.json of `make lib`). Each corner checks one point: the driver into the adder's CI (A = 1, B = 0) at the 150 ps ramp against the driver into its fitted capacitances, simulated, and the capacitor grid's interpolation must agree within 3% or 2 ps. The pins.json file beside each Liberty gives every fit, side state and charge.
+Each pass input has a rise and a fall capacitance. It is the capacitance into which the driver reaches the pin's 50% point at the time that it reaches it in the real pin, fitted by least squares over the five ramps and the mean of the five loads, and taken over the side states as the largest at a late corner and the least at ff. A rising pass input stalls while its latch node is held low and then jumps, and a falling one reaches 50% fast and ends in a long tail, so no capacitance reproduces both the delay and the slew. The fit therefore follows the delay, and each table is indexed by the slew that the driver gives into the fitted capacitance, which is the slew that OpenSTA computes at the pin. Each delay runs from the real pin's 50% point, so a driver's arc and the receiving arc add up to the simulated path at the characterised ramps. At tt 27 C the adder's CI takes 30.08 fF rising and 6.46 fF falling, the largest over its side states. With A = 1 and B = 0 the fit gives 30.08 and 6.41 fF, where the charge that it draws over VDD is 25.9 and 28.9 fF (build/lib/attune_tt_1p20V_27C.pins.json of `make lib`, whose Liberty is the committed one). Each corner checks one point: the driver into the adder's CI (A = 1, B = 0) at the 150 ps ramp against the driver into its fitted capacitances, simulated, and the capacitor grid's interpolation must agree within 3% or 2 ps. The pins.json file beside each Liberty gives every fit, side state and charge.
 
 Every side state is a timing group of its own under its `when`, so that a minimum analysis can take the fastest, and every complement input has arcs of its own, negative unate where its true pin's arc is positive. Internal energy is given on the true pins only, shared evenly among the outputs that switch, less leakage and the charge of rising loads. The library has one driver waveform, the tt 27 C driver's output into a 10 fF capacitor at the 150 ps ramp, normalized to its 20% to 80% slew. Every Liberty holds it (normalized_driver_waveform), the ideal sources of every corner follow it, and signoff/attune.toml gives the same shape to `signoff` ([models] waveform). Leakage is given for every legal input state. Every SRPL output carries a max_capacitance of 50 fF, the largest load of the tables, and each corner also runs the driven truth benches of the adder and XOR2 with that load on the tested outputs; a state that differs from the switch-level model fails the corner.
 

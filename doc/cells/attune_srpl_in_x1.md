@@ -46,13 +46,14 @@ PYTHONPATH=. build/venv/bin/python -m attune.skew_limit
 
 ## Measured skew
 
-`in_skew` drives A from an ideal 50 ps edge and loads Y and Y_N as above. The figures come from the extracted netlist at each sign-off corner. The rising output is the late one at every corner.
+`in_skew` drives A from an ideal 50 ps edge and loads Y and Y_N as above. The figures are the skew_rise_ps and skew_fall_ps that `signoff run signoff/attune.toml` writes for each sign-off corner under build/signoff/attune/spec/in_skew, from the extracted netlist. The rising output is the late one at every corner.
 
 | corner | skew, A rising (ps) | skew, A falling (ps) | limit (ps) |
 |---|---|---|---|
-| tt 1.20 V 27 C | 177 | 96 | 1000 or more |
-| ss 1.08 V 125 C | 260 | 140 | 1000 or more |
-| sf 1.08 V -40 C | 156 | 69 | 1000 or more |
-| ff 1.32 V -40 C | 122 | 61 | 1000 or more |
+| tt 1.20 V 27 C | 199 | 114 | 1000 or more |
+| ss 1.08 V 125 C | 295 | 168 | 1000 or more |
+| ss 1.08 V -40 C | 258 | 157 | 1000 (not scanned) |
+| sf 1.08 V -40 C | 182 | 86 | 1000 or more |
+| ff 1.32 V -40 C | 137 | 72 | 1000 or more |
 
-The worst skew, 260 ps at ss 125 C, meets the limit at every corner.
+The worst skew, 295 ps at ss 125 C, is under 1000 ps at every corner. The skew limit was not scanned at ss -40 C, where the limit column gives the bound of the in_skew spec row.
